@@ -1,0 +1,40 @@
+# ------------------------------------------------------------------------------
+# Makefile    Build, test and demo targets of MISFIT
+# ------------------------------------------------------------------------------
+
+PYTHON  ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all install build test signoff demo clean
+
+all: build
+
+# ---- Python packages -----------------------------------------------------------
+install:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+# ---- Calibration logic for the co-simulation ------------------------------------
+build: build/cosim/misfit_cal.vvp
+
+build/cosim/misfit_cal.vvp: rtl/misfit_cal.sv benches/misfit_cal_cosim.sv
+	mkdir -p build/cosim
+	iverilog -g2012 -s misfit_cal_cosim -o $@ $^
+
+# ---- Tests and sign-off ----------------------------------------------------------
+test: install build
+	$(PYTHON) -m pytest -q tests
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# ---- Demo: the whole filter at tt ------------------------------------------------
+demo: install build
+	signoff sim signoff/misfit.toml filter_tone --corner tt
+	mkdir -p build/demo
+	$(PYTHON) -m misfit.plot build/signoff/misfit.sim.filter_tone/spec/filter_tone/tt/tone.txt build/demo/filter_tone_tt.png 1.8
+
+clean:
+	rm -rf build

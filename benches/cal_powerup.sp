@@ -1,0 +1,63 @@
+cal_powerup: start-up trim with reset released at power-up
+* ------------------------------------------------------------------------------
+* cal_powerup.sp    Trim with reset released at the 1.62 V crossing
+* ------------------------------------------------------------------------------
+.include ../ip/misfit_biquad.spice
+.include ../ip/misfit.spice
+
+* ---- Supply and references -----------------------------------------------------
+* The supply ramps in 1 us. Reset is released where the source crosses 1.62 V,
+* moved to the middle between two clock edges so that it never races one.
+.param tramp=1u
+.param trel={(floor(tramp*1.62/vdd/100n)+0.5)*100n}
+Vdd  vdd  0 pwl(0 0 {tramp} {vdd})
+Vcm  vcms 0 0.9
+Rcm  vcms vcm 1k
+Rin  vcms vin 1k
+
+* ---- Clock and reset -----------------------------------------------------------
+Vclk clks 0 pulse(0 {vdd} 0 1n 1n 99n 200n)
+Rclk clks clk 50
+Vrst rsts 0 pwl(0 0 {trel} 0 {trel+1n} {vdd})
+Rrst rsts rst 50
+
+* ---- Calibration logic (Icarus) ------------------------------------------------
+* One threshold on every bridge, so that a level near it reads 0 or 1 as a
+* synchroniser would resolve it.
+Aadc [clk rst cmp1_n cmp2_n] [dclk drst dcmp1 dcmp2] sense
+.model sense adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p)
+Acal [dclk drst dcmp1 dcmp2] [d1_4 d1_3 d1_2 d1_1 d1_0 d2_4 d2_3 d2_2 d2_1 d2_0 dcal dazr dshorted ddone] logic
+.model logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/cosim/misfit_cal.vvp"] delay=100p)
+Adac [d1_4 d1_3 d1_2 d1_1 d1_0 d2_4 d2_3 d2_2 d2_1 d2_0 dcal dazr dshorted ddone]
++ [t1_4 t1_3 t1_2 t1_1 t1_0 t2_4 t2_3 t2_2 t2_1 t2_0 cal azr shorted done] drive
+.model drive dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=0.5n t_fall=0.5n)
+
+Xdut vin vout vcm clk t1_4 t1_3 t1_2 t1_1 t1_0 t2_4 t2_3 t2_2 t2_1 t2_0 cal azr shorted
++ cmp1_n cmp2_n vdd 0 misfit
+
+* ---- ADC sampling capacitor, 1 pF in p2 ----------------------------------------
+Vsmp smps 0 pulse(0 {vdd} 100n 1n 1n 99n 200n)
+Rsmp smps smp 50
+Vsmb smbs 0 pulse({vdd} 0 100n 1n 1n 99n 200n)
+Rsmb smbs smb 50
+Vrs2 rs2s 0 pulse(0 {vdd} 0 1n 1n 99n 200n)
+Rrs2 rs2s rs2 50
+Vrsb rsbs 0 pulse({vdd} 0 0 1n 1n 99n 200n)
+Rrsb rsbs rsb 50
+Xsmp vout adc smp smb vdd 0 misfit_tgate
+Xrs2 adc  vcm rs2 rsb vdd 0 misfit_tgate
+XCadc1 adc 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCadc2 adc 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+
+* ---- Run -----------------------------------------------------------------------
+* KLU takes about a third off the run time of this netlist of many small devices.
+.options klu
+* 209 cycles of calibration and 50 of filtering
+.save v(vout) v(vcm) v(xdut.p2) v(done) v(rst)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10n 54u
+wrdata powerup.txt v(vout) v(vcm) v(xdut.p2) v(done) v(rst)
+.endc
+.end

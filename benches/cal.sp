@@ -15,7 +15,7 @@ Rin  vcms vin 1k
 * Reset is released at a falling clock edge, half a cycle before the logic sees it.
 Vclk clks 0 pulse(0 {vdd} 0 1n 1n 99n 200n)
 Rclk clks clk 50
-Vrst rsts 0 pwl(0 0 4.1u 0 4.101u {vdd})
+Vrst rsts 0 pwl(0 0 6.5u 0 6.501u {vdd})
 Rrst rsts rst 50
 
 * ---- Calibration logic (Icarus) ------------------------------------------------
@@ -49,13 +49,16 @@ XCadc2 adc 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 * ---- Run -----------------------------------------------------------------------
 * KLU takes about a third off the run time of this netlist of many small devices.
 .options klu
-* 20 reset cycles, 212 to done (with the synchronisers) and 30 of filtering
-.ic v(xdut.v1)=0.9 v(vout)=0.9
+* 32 reset cycles, 212 to done (with the synchronisers) and 30 of filtering.
+* Both integrators start at balance with D and B empty, because their open
+* operating point leaves tens of mV that the reset cycles would not clear.
+.ic v(xdut.v1)=0.9 v(vout)=0.9 v(xdut.xcore.vg1)=0.9 v(xdut.xcore.vg2)=0.9
++ v(xdut.xcore.n1)=0.9 v(xdut.xcore.n2)=0.9
 .save v(vout) v(vcm) v(xdut.v1) v(xdut.p2) v(done) v(rst)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10n 52.6u
+tran 10n 55u
 wrdata cal.txt v(vout) v(vcm) v(xdut.p2) v(done) v(rst) v(xdut.v1)
 .endc
 .end

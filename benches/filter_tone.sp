@@ -46,9 +46,10 @@ XCadc2 adc 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 * ---- Run -----------------------------------------------------------------------
 * KLU takes about a third off the run time of this netlist of many small devices.
 .options klu
-* Both integrators start at balance. Without it the operating point of the
-* open integrators takes minutes to converge at slow_cold.
-.ic v(xdut.v1)=0.9 v(vout)=0.9
+* Both integrators start at balance with D and B empty. Without it the operating
+* point of the open integrators takes minutes to converge at slow_cold.
+.ic v(xdut.v1)=0.9 v(vout)=0.9 v(xdut.xcore.vg1)=0.9 v(xdut.xcore.vg2)=0.9
++ v(xdut.xcore.n1)=0.9 v(xdut.xcore.n2)=0.9
 .save v(vin) v(vout) v(vcm) v(vdd) v(xdut.p1) v(xdut.p2) i(Vdd)
 .control
 set wr_singlescale

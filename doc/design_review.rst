@@ -185,9 +185,48 @@ specification and the changed plan, by hand calculation.
        1.62 V / vdd, moved a quarter period from the clock edges.
      - cal_powerup prints its cal_cycles at both corners.
 
-4. Plan changes found during design
-===================================
+4. Review of the changes made during design
+===========================================
 
-misfit_biquad gains the port v1 (the output of OA1, which the readout in
-misfit needs) and the complements azr_b and shorted_b, which the input
-buffers in misfit make.
+Three changes made during design were reviewed in the same way, by one
+reviewer who had only the specification and the changed plan: cal falls at
+the start of the final azr interval (the fix of R1), misfit_biquad gains the
+ports v1 (the output of OA1, which the readout in misfit needs), azr_b and
+shorted_b, and the cal bench runs fewer reset and run cycles to hold its CPU
+time. No fault was found in the changes themselves. The findings below are
+about what surrounds them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - With 20 reset cycles, the mean over the last 12 reads the untrimmed
+       offset about 4 % high, because the biquad's poles (radius 0.8) have
+       not settled from the balanced start.
+     - minor
+     - The cal bench runs 32 reset cycles and reads the last 12, which
+       leaves under 0.4 % of the reading.
+     - cal prints offset_untrimmed_mv (a reported row).
+   * - S2
+     - The plan's bench table still gave 40 reset and 40 run cycles for cal.
+     - minor
+     - The cal bench runs 32 reset cycles, 212 cycles to done and 30 run
+       cycles, starting with D and B empty, and reads 12 cycles in each
+       window.
+     - benches/cal.sp.
+   * - S3
+     - While the phases run in the final azr interval, each op-amp in azr
+       also sees G and A (or C and F) on its inverting input through the
+       azr switch, a configuration the loop bench does not hold. A hand
+       estimate gives about 9 deg less margin than unity feedback at low
+       switch resistance.
+     - minor
+     - Not built yet. The configuration is listed in signoff/pending
+       (azr_with_phases).
+     - opamp_loop, once the two configurations are added.

@@ -227,7 +227,7 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, default=100)
     parser.add_argument("--skip", type=int, default=100)
     parser.add_argument("--window", type=int, default=12)
-    parser.add_argument("--skip-reset", type=int, default=8)
+    parser.add_argument("--skip-reset", type=int, default=20)
     parser.add_argument("--settle", type=int, default=15)
     parser.add_argument("--level", type=float, help="clock threshold in volts (default: half of SIGNOFF_VDD)")
     args = parser.parse_args(argv)

@@ -5,9 +5,9 @@ Each note gives what failed, where it was seen, the cause, and the fix or the ro
 ## 1. Op-amp
 
 **Open-loop gain of 53 dB to 60 dB.**
-Seen at tt in an open-loop deck of the op-amp.
+Seen at tt in an open-loop deck of the first op-amp.
 Channel lengths of 0.35 um to 1 um left gm·ro too low in both stages.
-Longer devices (input 1.5 um, load 2.5 um, sink 4 um, second stage 1 um) give 70.9 dB at tt; slow_cold and fast_hot stay below 70 dB (row open_loop_gain).
+Longer devices gave 70.9 dB at tt but 68.1 dB at fast_hot, and NMOS cascodes over the input pair now give 70.8 dB to 74.0 dB (row open_loop_gain).
 
 **Unstable at fast_hot, loop phase -187 deg.**
 Seen at fast_hot in a loop-gain deck.
@@ -24,10 +24,30 @@ Seen at tt in opamp_loop.
 The inverting input had no DC path.
 A long NMOS (0.42/20 um) from the inverting input to the output sets the operating point in those configurations.
 
-**Phase margin of 47 deg in azr.**
+**Phase margin of 47 deg in azr, later 21 deg to 31 deg with light loads.**
 Seen at tt in opamp_loop.
-The input gate capacitance (W·L = 173 um²) made a pole with the azr switch's on-resistance.
-Input pair cut to 45/1.5 um and the nulling pair set to 1.7 um, 59.3 deg worst at tt.
+The input gate capacitance with the azr switch first, then a faster mirror or a wider second stage that pulled the nulling zero below crossover.
+Input pair at 45/1.5 um, mirror at 24/1.5 um, second stage at 42/0.7 um and the nulling pair near 2 kOhm, 63.2 deg worst (row phase_margin).
+
+**GBW of 42.1 MHz.**
+Seen at slow_cold in opamp_loop with the first op-amp.
+gm1 falls with the constant-gm bias at the high resistor corner while Cc rises with the cap corner.
+Cascoded first stage with a short mirror, 45.7 MHz at slow_cold (row gbw).
+
+**Trim DNL of up to 1.73 LSB.**
+Seen at slow_cold in trim_range with all 32 codes.
+Sinks of W = 1 um carried about 30 % less current per width than the W = 16 um MSB device.
+Every sink is built of W = 1 um unit fingers, 0.07 LSB to 0.21 LSB (row trim_dnl).
+
+**Phase margin of 27.5 deg in azr.**
+Seen at ss, 1.62 V and 125 C in opamp_loop, outside the three corners.
+Both nulling devices are weak when hot at 1.62 V, so Rz reaches 4.3 kOhm and its zero falls below crossover with light loads.
+Open, listed as row phase_margin_slow_hot.
+
+**Wrong comparator decision at -0.2 mV.**
+Seen at slow_cold in opamp_compare.
+The op-amp leaves azr at vcm, 0.9 V, and must fall to the NAND threshold, about 0.2 V lower at 1.62 V, while its dominant pole (A0 over GBW, about 16 us) lets it move only about 0.2 V in 20 cycles.
+Open, listed as row compare_errors.
 
 ## 2. Bias
 
@@ -67,6 +87,11 @@ More delay cells first, then the chains were replaced (next note).
 Seen at tt in filter_tone.
 A 0.5 ns print step capped every time step at 0.5 ns, and the clock generator's delay chains held 378 of the filter's 648 transistors.
 Print step of 10 ns, KLU, and delays made of an inverter into a MIM load squared by two inverters, about 200 transistors in the clock generator.
+
+**Operating point of four minutes and more.**
+Seen at slow_cold in filter_tone, which then ran past its ten-minute limit.
+With both integrators open at DC, ngspice searched a long time for a state with the outputs near a rail.
+The deck starts both integrator outputs at 0.9 V with .ic, and the run takes under 3 minutes.
 
 **Phase edge of 1.03 ns.**
 Seen at slow_cold in clkgen.

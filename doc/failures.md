@@ -1,6 +1,8 @@
 # MISFIT design failures
 
-Each note gives what failed, where it was seen, the cause, and the fix or the row that now lists it. Figures are from schematic runs.
+Each note gives what failed, where it was seen, the cause, and the fix or the row that now lists it.
+
+Every figure is from the schematic. The figure of a failure comes from the design run of the bench and corner in its first line, one `signoff sim signoff/misfit.toml BENCH --corner CORNER` (or the deck that the line names). A figure after a fix that names its row, the bias start-up times, the filter_tone run time and the open calibration figures come from the whole sign-off run of 2026-12-25 on commit c97e35c, whose table is in the README, section 1. The trim reference loop's 66.5 deg comes from the loop-break AC deck of its design run, which is not part of CI.
 
 ## 1. Op-amp
 
@@ -97,3 +99,20 @@ The deck starts both integrator outputs at 0.9 V with .ic, and the run takes und
 Seen at slow_cold in clkgen.
 A 2 ns step limit in the bench left two points on a sub-ns edge, which read it twice as slow.
 Step limit of 0.5 ns in the bench, 0.55 ns at slow_cold (row phase_edge).
+
+## 4. Calibration
+
+**Untrimmed offset read tens of mV off in cal.**
+Seen at tt in cal.
+The bench's DC operating point left charge on D and B (vg1, vg2 and the floating plates n1 and n2) that 20 reset cycles did not clear, so the reset window read it as offset.
+cal starts those nodes and both outputs at 0.9 V and runs 32 reset cycles, reading the last 12. cal_powerup, which ramps the supply from 0 V with no initial condition, stays the power-up case (row offset_powerup, 1.50 mV at slow_cold).
+
+**Injection of 1.69 mV to 2.29 mV.**
+Seen at tt in cal, and up to 1.28 mV at fast_hot, against the 1.0 mV budget; slow_cold reads 0.46 mV to 0.66 mV.
+The right-plate switches' turn-off charge splits unevenly between vg1 and the floating plate node, which the half-size dummies cannot cancel over a cycle.
+Open, listed as row injection.
+
+**OA1 residual of 0.97 mV.**
+Seen at slow_cold, mismatch sample 7, in cal, against 0.85 mV.
+The LSB decision is biased by the readout threshold, the same cause as the wrong decision in opamp_compare.
+Open, listed as row residual.

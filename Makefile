@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all install build test signoff demo clean
+.PHONY: all install build test signoff demo crossings clean
 
 all: build
 
@@ -15,11 +15,20 @@ install:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # ---- Calibration logic for the co-simulation ------------------------------------
-build: build/cosim/misfit_cal.vvp
+build: build/cosim/misfit_cal.vvp layout
 
 build/cosim/misfit_cal.vvp: rtl/misfit_cal.sv benches/misfit_cal_cosim.sv
 	mkdir -p build/cosim
 	iverilog -g2012 -s misfit_cal_cosim -o $@ $^
+
+# ---- Layout of the op-amp with its trim DAC --------------------------------------
+PYTHON_EXE ?= python3
+
+.PHONY: layout
+layout: build/layout/misfit_opamp.gds
+
+build/layout/misfit_opamp.gds: $(wildcard layout/*.py) ip/misfit_opamp.spice ip/misfit_trimdac.spice
+	$(PYTHON_EXE) layout/opamp.py build/layout
 
 # ---- Tests and sign-off ----------------------------------------------------------
 test: install build
@@ -35,6 +44,15 @@ demo: install build
 	signoff sim signoff/misfit.toml filter_tone --corner tt
 	mkdir -p build/demo
 	$(PYTHON) -m misfit.plot build/signoff/misfit.sim.filter_tone/spec/filter_tone/tt/tone.txt build/demo/filter_tone_tt.png 1.8
+
+# ---- Corner crossings, outside CI -----------------------------------------------
+# The short benches at the crossings of process, supply, temperature and passives
+# that the three sign-off corners leave out. The table is copied to doc/ whether
+# or not every row holds.
+crossings: build
+	$(PYTHON) -m misfit.crossings build/crossings/crossings.toml
+	-signoff run build/crossings/crossings.toml --only spec
+	$(PYTHON) -m misfit.crossings --record build/signoff/crossings doc/crossings.md
 
 clean:
 	rm -rf build

@@ -33,18 +33,8 @@ Xdut vin vout vcm clk t1_4 t1_3 t1_2 t1_1 t1_0 t2_4 t2_3 t2_2 t2_1 t2_0 cal azr 
 + cmp1_n cmp2_n vdd 0 misfit
 
 * ---- ADC sampling capacitor, 1 pF in p2 ----------------------------------------
-Vsmp smps 0 pulse(0 {vdd} 100n 1n 1n 99n 200n)
-Rsmp smps smp 50
-Vsmb smbs 0 pulse({vdd} 0 100n 1n 1n 99n 200n)
-Rsmb smbs smb 50
-Vrs2 rs2s 0 pulse(0 {vdd} 0 1n 1n 99n 200n)
-Rrs2 rs2s rs2 50
-Vrsb rsbs 0 pulse({vdd} 0 0 1n 1n 99n 200n)
-Rrsb rsbs rsb 50
-Xsmp vout adc smp smb vdd 0 misfit_tgate
-Xrs2 adc  vcm rs2 rsb vdd 0 misfit_tgate
-XCadc1 adc 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-XCadc2 adc 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+.include adc_load.inc
+Xadc vout adct adcb smp bot vdd 0 adc_load
 
 * ---- Run -----------------------------------------------------------------------
 * KLU takes about a third off the run time of this netlist of many small devices.
@@ -54,11 +44,11 @@ XCadc2 adc 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 * operating point leaves tens of mV that the reset cycles would not clear.
 .ic v(xdut.v1)=0.9 v(vout)=0.9 v(xdut.xcore.vg1)=0.9 v(xdut.xcore.vg2)=0.9
 + v(xdut.xcore.n1)=0.9 v(xdut.xcore.n2)=0.9
-.save v(vout) v(vcm) v(xdut.v1) v(xdut.p2) v(done) v(rst)
+.save v(vout) v(vcm) v(xdut.v1) v(xdut.p1) v(xdut.p2) v(done) v(rst) v(bot) v(smp)
 .control
 set wr_singlescale
 set wr_vecnames
 tran 10n 55u
-wrdata cal.txt v(vout) v(vcm) v(xdut.p2) v(done) v(rst) v(xdut.v1)
+wrdata cal.txt v(vout) v(vcm) v(xdut.p1) v(xdut.p2) v(done) v(rst) v(xdut.v1) v(bot) v(smp)
 .endc
 .end

@@ -1,6 +1,6 @@
 opamp_compare: comparator decisions of an op-amp at a small residual
 * ------------------------------------------------------------------------------
-* opamp_compare.sp    Op-amp as comparator with its switches and D
+* opamp_compare.sp    Op-amp comparator with its switches, D and readout
 * ------------------------------------------------------------------------------
 
 * ---- Supply, vcm and bias ------------------------------------------------------
@@ -55,11 +55,19 @@ XCD30 vg out sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 XCD31 vg out sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 XCD32 vg out sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 
-* ---- Readout -------------------------------------------------------------------
-Xr1 out sh 0 0 vdd vdd ra sky130_fd_sc_hd__nand2_1
+* ---- Readout chain as in misfit, with cal high ---------------------------------
+* inv_1 stands in for the logic's input bridge.
+Xro out az azb vdd 0 ro vdd 0 misfit_readout
+Xr1 ro sh 0 0 vdd vdd ra sky130_fd_sc_hd__nand2_1
 Xr2 ra 0 0 vdd vdd rb sky130_fd_sc_hd__inv_1
 Xr3 rb 0 0 vdd vdd cmp_n sky130_fd_sc_hd__inv_2
 Xr4 cmp_n 0 0 vdd vdd nc sky130_fd_sc_hd__inv_1
+
+* ---- Estimated loads, as in misfit ---------------------------------------------
+Cwro  ro    0 2f
+Cjra  ra    0 0.52f
+Cjrb  rb    0 0.61f
+Cjcmp cmp_n 0 0.51f
 
 * ---- Phases: 8 cycles azr, 1 idle, 22 shorted ----------------------------------
 Vaz  azs  0 pwl(0 {vdd} 1.6u {vdd} 1.601u 0)

@@ -2,144 +2,273 @@
 * ------------------------------------------------------------------------------
 * opamp_loop.sp    Loop gain by Tian's method, every configuration
 * ------------------------------------------------------------------------------
+.include ../ip/misfit_bias.spice
+.include ../ip/misfit_tgate.spice
+.include ../ip/misfit_tgate_vg.spice
+.include ../ip/misfit_readout.spice
 
-* ---- Configuration with capacitive feedback --------------------------------------
-* Each configuration has its own bias and its own vcm filter, so the injections of
-* one configuration never reach another. The loop is broken at the output pin.
-* The long NMOS from inn to the output only sets the DC point. Its pole lies far
-* below the crossover, and the bias outputs left over are loaded as by an op-amp.
-.subckt capcfg vref vbleed vdd vss nf=32 ni=14 nl=12
-Xcmf vref vcm vdd vss vcmfilter
-Xbias vcm ibias ibias_spare itrim itrim_spare vdd vss misfit_bias
-Xdb ibias_spare ibias_spare vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xdt itrim_spare itrim_spare vss vss sky130_fd_pr__nfet_01v8_lvt w=5.6 l=4 ad=1.62 as=1.62 pd=11.78 ps=11.78
-Xop vcm inn o ibias itrim vdd vss vss vss vss vss vdd vss misfit_opamp
-Vz f o dc 0 ac 1
-Iinj 0 f dc 0 ac 0
-Xf f   inn sky130_fd_pr__cap_mim_m3_1 w={sqrt(nf*75)-0.15} l={sqrt(nf*75)-0.15}
-Xi inn vcm   sky130_fd_pr__cap_mim_m3_1 w={sqrt(ni*75)-0.15} l={sqrt(ni*75)-0.15}
-Xl f   vss   sky130_fd_pr__cap_mim_m3_1 w={sqrt(nl*75)-0.15} l={sqrt(nl*75)-0.15}
-Xb inn vbleed f vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-.ends capcfg
+* ---- Capacitor arrays, units of 150 fF -------------------------------------------
+.subckt units8 a b
+XC1 a b sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+XC2 a b sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+XC3 a b sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+XC4 a b sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+XC5 a b sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+XC6 a b sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+XC7 a b sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+XC8 a b sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+.ends units8
 
-* ---- Configuration in unity feedback ----------------------------------------------
-* The output returns to inn through a closed switch (azr) or a wire (open-loop
-* gain), and the only load is a capacitor of nl units.
-.subckt wirecfg vref vdd vss nl=1
-Xcmf vref vcm vdd vss vcmfilter
-Xbias vcm ibias ibias_spare itrim itrim_spare vdd vss misfit_bias
-Xdb ibias_spare ibias_spare vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xdt itrim_spare itrim_spare vss vss sky130_fd_pr__nfet_01v8_lvt w=5.6 l=4 ad=1.62 as=1.62 pd=11.78 ps=11.78
-Xop vcm inn o ibias itrim vdd vss vss vss vss vss vdd vss misfit_opamp
-Vz f o dc 0 ac 1
-Iinj 0 f dc 0 ac 0
-Xs f inn vdd vss vdd vss misfit_tgate
-Xl f vss sky130_fd_pr__cap_mim_m3_1 w={sqrt(nl*75)-0.15} l={sqrt(nl*75)-0.15}
-.ends wirecfg
+.subckt units7 a b
+XC1 a b sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+XC2 a b sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+XC3 a b sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+XC4 a b sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+XC5 a b sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+XC6 a b sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+XC7 a b sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+.ends units7
 
-* ---- vcm source impedance ---------------------------------------------------------
-.subckt vcmfilter vref vcm vdd vss
-Rcm  vref vcm 1k
-Xdc1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-Xdc2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-Xdc3 vcm vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-Xdc4 vcm vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+.subckt units9 a b
+X8  a b units8
+XC9 a b sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+.ends units9
+
+.subckt units16 a b
+X1 a b units8
+X2 a b units8
+.ends units16
+
+.subckt units32 a b
+X1 a b units16
+X2 a b units16
+.ends units32
+
+* ---- Integrator pair of misfit_biquad, op-amps left out ---------------------------
+* shorted is low in every configuration, so the isolation switches are closed.
+.subckt pair vin vcm v1 n1 vout n2 p1 p1_b p2 p2_b p1d p1d_b p2d p2d_b azr azr_b vdd vss
+
+* Integrator switches
+Xiso1 vg1  n1   vdd   vss   vdd vss misfit_tgate
+Xsn1  n1   vcm  vss   vdd   vdd vss misfit_tgate
+Xsg1  vg1  vcm  vss   vdd   vdd vss misfit_tgate
+Xaz1  v1   n1   azr   azr_b vdd vss misfit_tgate
+Xiso2 vg2  n2   vdd   vss   vdd vss misfit_tgate
+Xsn2  n2   vcm  vss   vdd   vdd vss misfit_tgate
+Xsg2  vg2  vcm  vss   vdd   vdd vss misfit_tgate
+Xaz2  vout n2   azr   azr_b vdd vss misfit_tgate
+
+* Right plates
+Xr1c  r1   vcm  p1    p1_b  vdd vss misfit_tgate_vg
+Xr1g  r1   vg1  p2    p2_b  vdd vss misfit_tgate_vg
+Xr2g  r2   vg2  p1    p1_b  vdd vss misfit_tgate_vg
+Xr2c  r2   vcm  p2    p2_b  vdd vss misfit_tgate_vg
+
+* Left plates
+XlGi  gl   vin  p1d   p1d_b vdd vss misfit_tgate
+XlGc  gl   vcm  p2d   p2d_b vdd vss misfit_tgate
+XlAc  al   vcm  p1d   p1d_b vdd vss misfit_tgate
+XlAo  al   vout p2d   p2d_b vdd vss misfit_tgate
+XlCc  cl   vcm  p1d   p1d_b vdd vss misfit_tgate
+XlCv  cl   v1   p2d   p2d_b vdd vss misfit_tgate
+XlFo  fl   vout p1d   p1d_b vdd vss misfit_tgate
+XlFc  fl   vcm  p2d   p2d_b vdd vss misfit_tgate
+
+* Capacitors
+XCG   r1   gl   units7
+XCA   r1   al   units7
+XCD   vg1  v1   units32
+XCC   r2   cl   units9
+XCF   r2   fl   units9
+XCB   vg2  vout units16
+
+* Plates that the search leaves open (every phase low) are held at vcm for DC
+* only. The resistors load an op-amp output by less than 0.05 dB of gain.
+Rhr1  r1   vcm  10meg
+Rhr2  r2   vcm  10meg
+Rhgl  gl   vcm  10meg
+Rhal  al   vcm  10meg
+Rhcl  cl   vcm  10meg
+Rhfl  fl   vcm  10meg
+
+* Estimated wire loads of misfit_biquad, then of misfit
+Cwv1   v1   vss 120f
+Cwvout vout vss 80f
+Cwvg1  vg1  vss 20f
+Cwvg2  vg2  vss 20f
+Cwn1   n1   vss 5f
+Cwn2   n2   vss 5f
+Cwr1   r1   vss 15f
+Cwr2   r2   vss 15f
+Cwgl   gl   vss 30f
+Cwal   al   vss 30f
+Cwcl   cl   vss 40f
+Cwfl   fl   vss 40f
+Cwvcm  vcm  vss 50f
+Cwtop  vout vss 30f
+.ends pair
+
+* ---- ADC sampling input, held in one phase -----------------------------------------
+* The cells and sizes of benches/adc_load.inc with static phases: the top plate
+* follows vout in p2, both plates sit on the reference in p1.
+.subckt adcload vout smp smp_b rst rst_b vdd vss
+Vref  refs   vss  0.9
+Rref  refs   ref  1k
+XCr1  ref    vss  sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+XCr2  ref    vss  sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+XCr3  ref    vss  sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+XCr4  ref    vss  sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+Xtop  vout   top  smp   smp_b vdd vss misfit_tgate
+Xrst  top    ref  rst   rst_b vdd vss misfit_tgate
+Xbot  bottom ref  vdd   vss   vdd vss misfit_tgate
+XCs1  top    bottom sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCs2  top    bottom sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+Cwtop top    vss  10f
+Cwbot bottom vss  10f
+.ends adcload
+
+* ---- vcm source impedance and the decoupling of misfit -----------------------------
+.subckt vcmfilter vref vcm vss
+Rcm   vref vcm  1k
+XCv1  vcm  vss sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+XCv2  vcm  vss sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+XCv3  vcm  vss sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+XCv4  vcm  vss sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+XCv5  vcm  vss sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+XCv6  vcm  vss sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+XCv7  vcm  vss sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+XCv8  vcm  vss sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+Cwvcm vcm  vss 100f
 .ends vcmfilter
 
-* ---- Supplies --------------------------------------------------------------------
-Vdd  vdd   0 {vdd}
-Vref vref  0 0.9
-Vbl  vbleed 0 1.4
+* ---- Configuration -----------------------------------------------------------------
+* Both op-amps with their own misfit_bias, vcm network and readouts. Each loop is
+* broken at its op-amp's output pin, and its probe stays transparent (0 V, 0 A)
+* unless the control section excites it. The long NMOS from each inverting input
+* to its output only sets the DC point, with its pole far below the crossover.
+.subckt config vref vins vbleed p1 p1_b p2 p2_b p1d p1d_b p2d p2d_b azr azr_b vdd vss
+Xcmf   vref   vcm    vss vcmfilter
+Xbias  vcm    ibias1 ibias2 itrim1 itrim2 vdd vss misfit_bias
+Rin    vins   vin    1k
 
-* ---- Configurations --------------------------------------------------------------
-* Units of 150 fF. Loads hold the next stage and about 0.2 pF of wiring.
-Xoa1t vref vbleed vdd 0 capcfg nf=32 ni=14 nl=11
-Xoa1h vref vbleed vdd 0 capcfg nf=32 ni=1  nl=1
-Xoa2t vref vbleed vdd 0 capcfg nf=25 ni=9  nl=3
-Xoa2h vref vbleed vdd 0 capcfg nf=16 ni=1  nl=15
-Xazr  vref vdd 0 wirecfg nl=1
-Xgbw  vref vdd 0 wirecfg nl=21
+* OA1
+Xoa1   vcm    inn1   o1   ibias1 itrim1 vdd vss vss vss vss vss vdd vss misfit_opamp
+Vz1    f1     o1     dc 0 ac 0
+Iinj1  0      f1     dc 0 ac 0
+Xb1    inn1   vbleed f1   vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* OA2
+Xoa2   vcm    inn2   o2   ibias2 itrim2 vdd vss vss vss vss vss vdd vss misfit_opamp
+Vz2    f2     o2     dc 0 ac 0
+Iinj2  0      f2     dc 0 ac 0
+Xb2    inn2   vbleed f2   vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Network and loads, readouts with cal low
+Xpair  vin    vcm    f1   inn1 f2 inn2 p1 p1_b p2 p2_b p1d p1d_b p2d p2d_b azr azr_b vdd vss pair
+Xadc   f2     p2     p2_b p1   p1_b vdd vss adcload
+Xro1   f1     azr    azr_b vss vdd ro1 vdd vss misfit_readout
+Xro2   f2     azr    azr_b vss vdd ro2 vdd vss misfit_readout
+Cwib1  ibias1 vss    10f
+Cwib2  ibias2 vss    10f
+Cwit1  itrim1 vss    10f
+Cwit2  itrim2 vss    10f
+.ends config
+
+* ---- Supplies ----------------------------------------------------------------------
+* The bleed gates sit at the supply. At 1.4 V the bleed was off at ss and -40 C,
+* and the operating point then took 30 s.
+Vdd  vdd    0 {vdd}
+Vref vref   0 0.9
+Vin  vins   0 0.9
+Vbl  vbleed 0 {vdd}
+
+* ---- Configurations ----------------------------------------------------------------
+* Phases in the order p1 p1_b p2 p2_b p1d p1d_b p2d p2d_b azr azr_b. The azr rows
+* are the search (every phase low) and the final azr interval, where the clocks
+* already run. Every loop has its own copy of the circuit, because the two loops
+* of a copy meet through vcm, whose 5 pF is only about 800 Ohm at the crossover.
+*                         p1  p1b p2  p2b p1d     p2d     azr     supply
+xoa1t   vref vins vbleed  0   vdd vdd 0   0   vdd vdd 0   0   vdd vdd 0 config
+xoa1h   vref vins vbleed  vdd 0   0   vdd vdd 0   0   vdd 0   vdd vdd 0 config
+xoa2t   vref vins vbleed  vdd 0   0   vdd vdd 0   0   vdd 0   vdd vdd 0 config
+xoa2h   vref vins vbleed  0   vdd vdd 0   0   vdd vdd 0   0   vdd vdd 0 config
+xazr    vref vins vbleed  0   vdd 0   vdd 0   vdd 0   vdd vdd 0   vdd 0 config
+xaz1p1  vref vins vbleed  vdd 0   0   vdd vdd 0   0   vdd vdd 0   vdd 0 config
+xaz1p2  vref vins vbleed  0   vdd vdd 0   0   vdd vdd 0   vdd 0   vdd 0 config
+xaz2p1  vref vins vbleed  vdd 0   0   vdd vdd 0   0   vdd vdd 0   vdd 0 config
+xaz2p2  vref vins vbleed  0   vdd vdd 0   0   vdd vdd 0   vdd 0   vdd 0 config
+
+* The direct operating-point iterations never converge here, so they are
+* skipped. Gmin stepped down by 2 at a time, giving up a step after 15
+* iterations, needs the fewest iterations. Source stepping fails at slow_cold.
+.options klu noopiter gminfactor=2 itl2=15
 
 .control
-save xoa1t.o xoa1t.f i(v.xoa1t.vz) xoa1h.o xoa1h.f i(v.xoa1h.vz) xoa2t.o xoa2t.f i(v.xoa2t.vz) xoa2h.o xoa2h.f i(v.xoa2h.vz) xazr.o xazr.f i(v.xazr.vz) xgbw.o xgbw.f i(v.xgbw.vz)
-ac dec 40 10 2g
-alter @v.xoa1t.vz[acmag] = 0
-alter @i.xoa1t.iinj[acmag] = 1
-alter @v.xoa1h.vz[acmag] = 0
-alter @i.xoa1h.iinj[acmag] = 1
-alter @v.xoa2t.vz[acmag] = 0
-alter @i.xoa2t.iinj[acmag] = 1
-alter @v.xoa2h.vz[acmag] = 0
-alter @i.xoa2h.iinj[acmag] = 1
-alter @v.xazr.vz[acmag] = 0
-alter @i.xazr.iinj[acmag] = 1
-alter @v.xgbw.vz[acmag] = 0
-alter @i.xgbw.iinj[acmag] = 1
-ac dec 40 10 2g
+* Configurations and the op-amp whose loop each one breaks
+set inst = ( xoa1t xoa1h xoa2t xoa2h xazr xaz1p1 xaz1p2 xaz2p1 xaz2p2 )
+set amp  = ( 1     1     2     2     1    1      1      2      2      )
+
+* ---- Voltage, then current injection -------------------------------------------
+* $name[1] ends the variable's name before the dot of a node name.
+save xoa1t.inn1 xoa1t.vcm
+let count = 0
+foreach name $inst
+  let count = count + 1
+  set unit = $amp[$&count]
+  save $name[1].o$unit[1] $name[1].f$unit[1] v.$name[1].vz$unit[1]#branch
+  alter @v.$name[1].vz$unit[1][acmag] = 1
+end
+ac dec 20 10 2g
+let count = 0
+foreach name $inst
+  let count = count + 1
+  set unit = $amp[$&count]
+  alter @v.$name[1].vz$unit[1][acmag] = 0
+  alter @i.$name[1].iinj$unit[1][acmag] = 1
+end
+ac dec 20 10 2g
 
 * ---- Loop gain, T = (Tv*Ti - 1)/(Tv + Ti + 2) ---------------------------------
-let tv = -ac1.v(xoa1t.o)/ac1.v(xoa1t.f)
-let iz = ac2.i(v.xoa1t.vz)
-let ti = iz/(1 - iz)
-let t_xoa1t = (tv*ti - 1)/(tv + ti + 2)
-let mag_xoa1t = db(t_xoa1t)
-let ph_xoa1t = 180/pi*cph(t_xoa1t)
-meas ac phc_xoa1t find ph_xoa1t when mag_xoa1t=0
-let pm = 180 + phc_xoa1t
-echo "pm_deg = $&pm"
+let count = 0
+foreach name $inst
+  let count = count + 1
+  set unit = $amp[$&count]
+  let tv = -ac1.v($name[1].o$unit[1])/ac1.v($name[1].f$unit[1])
+  let iz = ac2.i(v.$name[1].vz$unit[1])
+  let ti = iz/(1 - iz)
+  let t = (tv*ti - 1)/(tv + ti + 2)
+  let mag = db(t)
+  let ph = 180/pi*cph(t)
+  meas ac crossing find ph when mag=0
+  let pm = 180 + crossing
+  echo "configuration $name"
+  echo "pm_deg = $&pm"
+end
 
-let tv = -ac1.v(xoa1h.o)/ac1.v(xoa1h.f)
-let iz = ac2.i(v.xoa1h.vz)
+* ---- Open loop with the OA1 transfer load ----------------------------------------
+* The op-amp's own gain is T over the network's transfer from the output to the
+* differential input. In p2, C carries v1 into vcm, the non-inverting input, and
+* dividing by the transfer to inn alone reads the unity-gain frequency about a
+* quarter low. The non-dominant pole is read where the phase reaches -135 deg, so
+* the nulling zero counts in it.
+let tv = -ac1.v(xoa1t.o1)/ac1.v(xoa1t.f1)
+let iz = ac2.i(v.xoa1t.vz1)
 let ti = iz/(1 - iz)
-let t_xoa1h = (tv*ti - 1)/(tv + ti + 2)
-let mag_xoa1h = db(t_xoa1h)
-let ph_xoa1h = 180/pi*cph(t_xoa1h)
-meas ac phc_xoa1h find ph_xoa1h when mag_xoa1h=0
-let pm = 180 + phc_xoa1h
-echo "pm_deg = $&pm"
-
-let tv = -ac1.v(xoa2t.o)/ac1.v(xoa2t.f)
-let iz = ac2.i(v.xoa2t.vz)
-let ti = iz/(1 - iz)
-let t_xoa2t = (tv*ti - 1)/(tv + ti + 2)
-let mag_xoa2t = db(t_xoa2t)
-let ph_xoa2t = 180/pi*cph(t_xoa2t)
-meas ac phc_xoa2t find ph_xoa2t when mag_xoa2t=0
-let pm = 180 + phc_xoa2t
-echo "pm_deg = $&pm"
-
-let tv = -ac1.v(xoa2h.o)/ac1.v(xoa2h.f)
-let iz = ac2.i(v.xoa2h.vz)
-let ti = iz/(1 - iz)
-let t_xoa2h = (tv*ti - 1)/(tv + ti + 2)
-let mag_xoa2h = db(t_xoa2h)
-let ph_xoa2h = 180/pi*cph(t_xoa2h)
-meas ac phc_xoa2h find ph_xoa2h when mag_xoa2h=0
-let pm = 180 + phc_xoa2h
-echo "pm_deg = $&pm"
-
-let tv = -ac1.v(xazr.o)/ac1.v(xazr.f)
-let iz = ac2.i(v.xazr.vz)
-let ti = iz/(1 - iz)
-let t_xazr = (tv*ti - 1)/(tv + ti + 2)
-let mag_xazr = db(t_xazr)
-let ph_xazr = 180/pi*cph(t_xazr)
-meas ac phc_xazr find ph_xazr when mag_xazr=0
-let pm = 180 + phc_xazr
-echo "pm_deg = $&pm"
-
-let tv = -ac1.v(xgbw.o)/ac1.v(xgbw.f)
-let iz = ac2.i(v.xgbw.vz)
-let ti = iz/(1 - iz)
-let t_xgbw = (tv*ti - 1)/(tv + ti + 2)
-let mag_xgbw = db(t_xgbw)
-let ph_xgbw = 180/pi*cph(t_xgbw)
-meas ac phc_xgbw find ph_xgbw when mag_xgbw=0
-
-meas ac a0 find mag_xgbw at=10
-meas ac fu find frequency when mag_xgbw=0
+let t = (tv*ti - 1)/(tv + ti + 2)
+let a = t*ac1.v(xoa1t.f1)/(ac1.v(xoa1t.inn1) - ac1.v(xoa1t.vcm))
+let mag = db(a)
+let ph = 180/pi*cph(a)
+meas ac a0 find mag at=10
+meas ac fu when mag=0
+meas ac crossing find ph when mag=0
+meas ac fp when ph=-135
+let pm = 180 + crossing
 let gbw = fu/1e6
+let pole = fp/fu
+echo "configuration open loop"
+echo "pm_deg = $&pm"
 echo "gbw_mhz = $&gbw"
 echo "a0_db = $&a0"
+echo "pole_ratio = $&pole"
 .endc
 .end

@@ -98,8 +98,8 @@ finding with the test or run that covers it in this project.
        benches would take a whole run to about 45 minutes.
      - major
      - Faults aim at short benches only.
-     - The two circuit faults sit on bias_start and opamp_step; CPU time of
-       a whole run is recorded in doc/cpu_time.md.
+     - The two circuit faults sit on bias_start and opamp_step; the CPU time
+       of a whole run is recorded in the document of that name.
    * - DR11
      - GBW of 50 MHz at tt falls to 40.3 MHz at slow_cold, against the
        40 MHz that settling needs.
@@ -178,7 +178,7 @@ specification and the changed plan, by hand calculation.
        run.
      - minor
      - CPU time per bench is recorded from a whole run.
-     - doc/cpu_time.md.
+     - CPU time of a whole run.
    * - R4
      - At slow_cold the supply ends at exactly 1.62 V and never crosses it,
        so a release taken from the chip's supply node is undefined.
@@ -232,3 +232,167 @@ about what surrounds them.
      - Not built yet. The configuration is listed in signoff/pending
        (azr_with_phases).
      - opamp_loop, once the two configurations are added.
+
+5. Review of the first cut
+==========================
+
+The first cut (every block at transistor level, the schematic, all three
+corners) was read as a netlist and as waveforms, its whole sign-off run was
+repeated on a clean clone, and the op-amp benches were run at crossings inside
+the specified ranges. The findings and their fixes are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - FC1
+     - The loop phase margin is 47.5 deg at tt, 1.8 V, 125 C and 27.5 deg
+       at ss, 1.62 V, 125 C in azr, because the nulling pair, gated to the
+       rails, follows the first-stage output level and the temperature
+       instead of 1/gm of the second stage.
+     - blocker
+     - The nulling resistor is one NMOS-LVT Xz in triode, whose gate a
+       replica stack sets one VGS above a copy of the first-stage output,
+       so Rz follows 1/gm6. Xz and its replica Xr3 stand in isolated
+       p-wells. A cascode over the second-stage sink keeps the output
+       swing off ibias.
+     - opamp_loop at -40, 27 and 125 C at each corner in the op-amp's own
+       configuration (the locked row of the drawn op-amp); rows
+       phase_margin_temps, settle_temps, gbw_temps and open_loop_gain_temps
+       at the same temperatures in the filter's configurations, and the
+       reported pole_ratio, all with the extracted op-amp.
+   * - FC2
+     - opamp_loop and opamp_step tied the capacitors straight to the
+       inverting input. The isolation switch alone takes the transfer
+       margin at slow_cold from 68.3 deg to 60.9 deg.
+     - major
+     - Both benches hold two op-amps with the cells, capacitors and wire
+       loads of misfit_biquad, the readouts, the ADC input and their own
+       misfit_bias, in ten loop configurations. The settling step drives
+       the left plates through 1 kOhm and bypasses only that plate's
+       left-plate switch. The settle row then fails at slow_cold, where
+       the right-plate switch current-limits and C's charging current
+       kicks vcm (listed in signoff/pending, with the attempts in
+       MISFIT design failures, section 5). A follower step in the hold configurations spans
+       0.65 V to 1.15 V at the input, beyond the tail's common-mode range
+       at slow_cold, so it is reported apart.
+     - opamp_loop and opamp_step (rows settle and settle_temps on the
+       transfers, follower_settle reported).
+   * - FC3
+     - The NAND readout trips about 0.2 V below the level at which the
+       op-amp leaves azr, so -0.2 mV is decided wrongly at slow_cold and
+       the OA1 residual reached 0.97 mV.
+     - major
+     - misfit_readout, a non-inverting auto-zeroed inverter behind
+       100 fF, between each op-amp output and its NAND.
+     - opamp_compare at +-0.2 mV with 8 mismatch samples at every corner
+       (row compare_errors) and once at each crossing; row residual.
+   * - FC4
+     - The output offset less twice the OA1 residual reached 2.29 mV
+       against the 1.0 mV budget.
+     - major
+     - The four right-plate switches are one PMOS-LVT each
+       (misfit_tgate_vg), the dummies are gone, and the output offset is
+       read before the bench ADC's own edge. The cause was the turn-off
+       order of the gate's two devices, not their charge balance.
+     - Row injection on the cal bench at every corner.
+   * - FC5
+     - The kit's cell netlists carry no junction areas, so the clock
+       generator, readouts and buffers ran without drain junctions.
+     - major
+     - An estimated junction capacitance on every kit-cell output, typed
+       by ip/cell_loads.py from the kit's cell netlist.
+     - The clock rows at every corner and at ff, 1.98 V, -40 C.
+   * - FC6
+     - The gain error was 0.10 dB at tt and 0.11 dB at fast_hot, where
+       finite gain and settling predict a few hundredths.
+     - major
+     - The bench ADC resets in p1 and samples on its bottom plate in p2,
+       15 ns before p2 ends, and the gain is read from its held value. At
+       tt the transistors then match the ideal within 0.006 dB.
+     - Rows gain_typical and gain; filter_tone prints vout_creep_mv and
+       adc_hold_err_db.
+   * - FC7
+     - The first stage has NMOS cascodes that the op-amp of the
+       specification does not list, and they take headroom from the
+       input pair.
+     - minor
+     - Kept, because without them A0 was 68.1 dB at fast_hot. The
+       smallest VDS - VDSAT of the signal-path devices is printed, and
+       the datasheet, once written, names the cascodes as a deviation.
+     - Row vds_margin at -40 C and 125 C at every corner.
+
+6. Review of the changed plan
+=============================
+
+The fixes above changed the blocks (a nulling resistor biased by a replica
+stack, a new readout block misfit_readout, a new right-plate switch
+misfit_tgate_vg), the benches and the budgets. The changed plan was reviewed
+before design work by one reviewer who had only the specification and the
+changed plan, by hand calculation and single-device DC runs. The findings and
+their fixes are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - An auto-zeroed inverter in front of the NAND and its two inverters
+       makes four inversions, so cmp_n rises when the op-amp output
+       rises. Every decision is then reversed, and an OA1 offset of +3 mV
+       leaves about 19 mV, or 38 mV at the output.
+     - blocker
+     - misfit_readout is non-inverting, with a second inverter inside it.
+     - opamp_compare checks the sign after the whole chain; cal.
+   * - F2
+     - Feeding the replica's node g from a PMOS mirror of the replica
+       diode leaves that mirror 0.08 V to 0.16 V against a VDSAT of
+       0.52 V at fast_hot, and Rz·gm6 then spans 1.6 to 5.7 over corners.
+     - major
+     - g is fed from its own PMOS source with a VDSAT of at most about
+       0.14 V, biased inside the op-amp, with long channels.
+     - opamp_headroom prints the source's headroom and Rz·gm6; opamp_loop
+       at -40, 27 and 125 C.
+   * - F3
+     - A gate balanced at 1.8 V is unbalanced at the crossings by 2.4 fC
+       to 5.5 fC, because the NMOS charge follows vdd and the PMOS charge
+       does not.
+     - major
+     - The charge balance was dropped. A PMOS-only right-plate switch has
+       no turn-off order, and its charge cancels between the two
+       identical switches of a plate.
+     - Injection at the crossings, recorded in MISFIT design failures.
+   * - F4
+     - The plan added two injection terms that have opposite signs. The
+       net charge per cycle of the two switches on r1 is Q·(alpha - beta).
+     - minor
+     - The analysis was rewritten with the measured mechanisms (see FC4).
+     - Covered by the injection runs.
+   * - F5
+     - Reading the gain from a held value after top-plate sampling puts
+       the bench switch's signal-dependent injection into the figure,
+       about 0.12 dB at tt.
+     - major
+     - The bench ADC samples on its bottom plate, opened 15 ns before p2
+       ends, and its held value is read 1 ns later, before the top plate
+       opens.
+     - filter_tone prints adc_hold_err_db; tests of the gain script with a
+       held sine of known gain error.
+   * - F6
+     - The plan gave two counts of opamp_loop configurations, and its
+       section 4 holds every phase low during calibration, so an azr
+       configuration with the phases running looked impossible.
+     - minor
+     - The clocks run in the final azr interval (the fix of R1), so the
+       four configurations stay, with ten in all.
+     - opamp_loop.

@@ -36,14 +36,17 @@ Xb21 trim2_1 vss vss vdd vdd t2_1 sky130_fd_sc_hd__buf_1
 Xb20 trim2_0 vss vss vdd vdd t2_0 sky130_fd_sc_hd__buf_1
 
 * ---- Comparator readouts -------------------------------------------------------
-* The NAND passes an op-amp output only while shorted is high, and the two
-* inverters square its slow edge before it leaves for the logic.
-Xr1 v1 shorted_i vss vss vdd vdd r1a sky130_fd_sc_hd__nand2_1
-Xr1b r1a vss vss vdd vdd r1b sky130_fd_sc_hd__inv_1
-Xr1c r1b vss vss vdd vdd cmp1_n sky130_fd_sc_hd__inv_2
-Xr2 vout shorted_i vss vss vdd vdd r2a sky130_fd_sc_hd__nand2_1
-Xr2b r2a vss vss vdd vdd r2b sky130_fd_sc_hd__inv_1
-Xr2c r2b vss vss vdd vdd cmp2_n sky130_fd_sc_hd__inv_2
+* Each readout amplifies its op-amp's departure from the level it held in azr,
+* without inversion. The NAND passes it only while shorted is high, and the two
+* inverters buffer it for the logic.
+Xro1 v1   azr_i azr_b cal_i cal_b ro1 vdd vss misfit_readout
+Xr1  ro1  shorted_i vss vss vdd vdd r1a sky130_fd_sc_hd__nand2_1
+Xr1b r1a  vss vss vdd vdd r1b    sky130_fd_sc_hd__inv_1
+Xr1c r1b  vss vss vdd vdd cmp1_n sky130_fd_sc_hd__inv_2
+Xro2 vout azr_i azr_b cal_i cal_b ro2 vdd vss misfit_readout
+Xr2  ro2  shorted_i vss vss vdd vdd r2a sky130_fd_sc_hd__nand2_1
+Xr2b r2a  vss vss vdd vdd r2b    sky130_fd_sc_hd__inv_1
+Xr2c r2b  vss vss vdd vdd cmp2_n sky130_fd_sc_hd__inv_2
 
 * ---- vcm decoupling, 8 x 625 fF ------------------------------------------------
 XCv1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
@@ -71,4 +74,30 @@ Cwib1   ibias1 vss 10f
 Cwib2   ibias2 vss 10f
 Cwit1   itrim1 vss 10f
 Cwit2   itrim2 vss 10f
+Cwro1   ro1   vss 2f
+Cwro2   ro2   vss 2f
+
+* drain junctions of the kit cells (ip/cell_loads.txt)
+Cjcali     cal_i     vss 0.51f
+Cjcalb     cal_b     vss 0.51f
+Cjazri     azr_i     vss 1.02f
+Cjazrb     azr_b     vss 1.02f
+Cjshortedi shorted_i vss 1.02f
+Cjshortedb shorted_b vss 1.02f
+Cjt14      t1_4      vss 0.50f
+Cjt13      t1_3      vss 0.50f
+Cjt12      t1_2      vss 0.50f
+Cjt11      t1_1      vss 0.50f
+Cjt10      t1_0      vss 0.50f
+Cjt24      t2_4      vss 0.50f
+Cjt23      t2_3      vss 0.50f
+Cjt22      t2_2      vss 0.50f
+Cjt21      t2_1      vss 0.50f
+Cjt20      t2_0      vss 0.50f
+Cjr1a      r1a       vss 0.52f
+Cjr1b      r1b       vss 0.61f
+Cjcmp1n    cmp1_n    vss 0.51f
+Cjr2a      r2a       vss 0.52f
+Cjr2b      r2b       vss 0.61f
+Cjcmp2n    cmp2_n    vss 0.51f
 .ends misfit

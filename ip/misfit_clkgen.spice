@@ -85,4 +85,44 @@ Cwp1d    p1d      vss 3f
 Cwp1db   p1d_b    vss 2f
 Cwp2d    p2d      vss 3f
 Cwp2db   p2d_b    vss 2f
+
+* drain junctions of the kit cells (ip/cell_loads.txt)
+Cjclkn    clk_n    vss 0.77f
+Cjclkp    clk_p    vss 0.77f
+Cjenable  enable   vss 0.61f
+Cjenablen enable_n vss 0.61f
+Cjset1    set1     vss 0.87f
+Cjset2    set2     vss 0.87f
+Cjgap1    gap1     vss 0.61f
+Cjramp1   ramp1    vss 0.61f
+Cjsharp1  sharp1   vss 0.61f
+Cjslow1   slow1    vss 0.51f
+Cjearly1n early1_n vss 0.76f
+Cjearly1  early1   vss 0.51f
+Cjgap2    gap2     vss 0.61f
+Cjramp2   ramp2    vss 0.61f
+Cjsharp2  sharp2   vss 0.61f
+Cjslow2   slow2    vss 0.51f
+Cjearly2n early2_n vss 0.76f
+Cjearly2  early2   vss 0.51f
+Cjlag1    lag1     vss 0.61f
+Cjhold1   hold1    vss 0.61f
+Cjkeep1   keep1    vss 0.61f
+Cjheld1   held1    vss 0.51f
+Cjlate1n  late1_n  vss 0.77f
+Cjlate1   late1    vss 0.51f
+Cjlag2    lag2     vss 0.61f
+Cjhold2   hold2    vss 0.61f
+Cjkeep2   keep2    vss 0.61f
+Cjheld2   held2    vss 0.51f
+Cjlate2n  late2_n  vss 0.77f
+Cjlate2   late2    vss 0.51f
+Cjp1b     p1_b     vss 1.02f
+Cjp1      p1       vss 1.02f
+Cjp2b     p2_b     vss 1.02f
+Cjp2      p2       vss 1.02f
+Cjp1db    p1d_b    vss 1.02f
+Cjp1d     p1d      vss 1.02f
+Cjp2db    p2d_b    vss 1.02f
+Cjp2d     p2d      vss 1.02f
 .ends misfit_clkgen

@@ -19,6 +19,9 @@ import numpy as np
 # Capacitor groups of misfit_biquad, by instance prefix
 GROUPS = ("G", "A", "D", "C", "F", "B")
 
+# Columns of the filter_tone record
+TONE_COLUMNS = ["vin", "vout", "vcm", "p1", "p2", "adct", "adcb", "smp", "bot"]
+
 
 class MeasureError(Exception):
     pass
@@ -123,32 +126,79 @@ def capacitor_units(netlist_text):
     return units
 
 
-def tone_gain(table, frequency, clock, cycles, skip, level):
-    """Gain of the filter in dB, from vin sampled at the end of p1 and vout at the end of p2."""
+def adc_instants(table, count, skip, level, hold_window=50e-9, guard=1e-9):
+    """(sampling, held) instants of the ADC over a window of its cycles.
+
+    The ADC's charge is sealed when its bottom plate opens. vout is read 1 ns
+    before that switch crosses level, because its gate edge feeds through the
+    capacitor onto vout. The held value is read 1 ns after, while the top plate
+    still follows vout, which p2 holds. The later opening of the top plate only
+    moves charge between the capacitor and its bottom plate's parasitics, which
+    the ADC never sees. Each top-plate opening must follow its bottom-plate
+    opening within hold_window.
+    """
+    sampling = falling_edges(table["time"], table["bot"], level)
+    opened = falling_edges(table["time"], table["smp"], level)
+    if len(sampling) < skip + count:
+        raise MeasureError(f"the ADC samples {len(sampling)} times, and {skip + count} were wanted: the record is short")
+    sampling = sampling[skip:skip + count]
+    following = np.searchsorted(opened, sampling, side="right")
+    if following[-1] >= len(opened):
+        raise MeasureError("the record ends before the ADC's last top-plate opening")
+    opened = opened[following]
+    if np.any(opened - sampling > hold_window):
+        raise MeasureError("the ADC's top plate opens before its bottom plate, or long after it")
+    return sampling - guard, sampling + guard
+
+
+def tone_gain(table, frequency, clock, cycles, skip, level, held=True):
+    """Gain of the filter in dB, from vin sampled at the end of p1 and vout as the ADC holds it.
+
+    With held=False vout - vcm is read at the ADC's sampling instant instead.
+    """
     inputs = clock_instants(table, "p1", level, cycles, skip)
-    outputs = clock_instants(table, "p2", level, cycles, skip)
+    sampling, holding = adc_instants(table, cycles, skip, level)
     source = fit_sine(inputs, sample(table["time"], table["vin"] - table["vcm"], inputs), frequency)[0]
-    result = fit_sine(outputs, sample(table["time"], table["vout"] - table["vcm"], outputs), frequency)[0]
+    if held:
+        result = fit_sine(holding, sample(table["time"], table["adct"] - table["adcb"], holding), frequency)[0]
+    else:
+        result = fit_sine(sampling, sample(table["time"], table["vout"] - table["vcm"], sampling), frequency)[0]
     if source < 1e-3:
         raise MeasureError(f"the input tone is {source * 1e3:.3g} mV, so there is nothing to measure")
     return 20 * math.log10(result / source)
 
 
+def phase_creep(table, node, cycles, skip, level, span=20e-9, guard=1e-9):
+    """Largest change of a node over the last span of p1 and of p2, in volts."""
+    changes = []
+    for clock in ("p1", "p2"):
+        ends = clock_instants(table, clock, level, cycles, skip, guard)
+        changes.append(sample(table["time"], table[node], ends) - sample(table["time"], table[node], ends - span))
+    return float(np.max(np.abs(np.concatenate(changes))))
+
+
 # ---- Offsets -------------------------------------------------------------------
 
 def output_offset(table, cycles, skip, level):
-    """Mean of vout - vcm at the end of p2 over a window of clock cycles, in volts, signed."""
-    instants = clock_instants(table, "p2", level, cycles, skip)
+    """Mean of vout - vcm at the ADC's sampling instants over a window of cycles, in volts, signed."""
+    instants, _ = adc_instants(table, cycles, skip, level)
     return float(np.mean(sample(table["time"], table["vout"] - table["vcm"], instants)))
 
 
-def held_offset(table, node, start, stop):
-    """Mean of node - vcm over [start, stop], for the nodes that hold still (azr, reset)."""
+def phase_end_offset(table, node, start, stop, level, guard=1e-9):
+    """Mean of node - vcm at the ends of p1 and p2 within [start, stop], signed.
+
+    The ends of the phases are read, not a time average, because every phase edge
+    kicks the op-amp outputs for a few ns.
+    """
     time = table["time"]
     if start < time[0] or stop > time[-1] or stop <= start:
         raise MeasureError(f"the window {start:g} s to {stop:g} s is not inside the record")
-    grid = np.linspace(start, stop, 50)
-    return float(np.mean(np.interp(grid, time, table[node] - table["vcm"])))
+    ends = np.concatenate([falling_edges(time, table[clock], level) for clock in ("p1", "p2")]) - guard
+    ends = ends[(ends >= start) & (ends <= stop)]
+    if len(ends) < 2:
+        raise MeasureError(f"fewer than two phase ends between {start:g} s and {stop:g} s")
+    return float(np.mean(sample(time, table[node] - table["vcm"], ends)))
 
 
 def rising_edge(time, signal, level, after=0.0):
@@ -171,13 +221,17 @@ def worst(values):
 # ---- Bench entries -------------------------------------------------------------
 
 def _tone(args):
-    table = read_table(Path(args.dir) / "tone.txt", ["vin", "vout", "vcm", "p1", "p2"])
+    table = read_table(Path(args.dir) / "tone.txt", TONE_COLUMNS)
     units = capacitor_units((Path(args.dir) / "run.sp").read_text(errors="replace"))
     gain = tone_gain(table, args.frequency, args.clock, args.cycles, args.skip, args.level)
+    instant = tone_gain(table, args.frequency, args.clock, args.cycles, args.skip, args.level, held=False)
     ideal = 20 * math.log10(biquad_response(units, args.frequency, args.clock))
+    creep = phase_creep(table, "vout", args.cycles, args.skip, args.level)
     print(f"gain_db = {gain:.6f}")
     print(f"ideal_db = {ideal:.6f}")
     print(f"gain_err_db = {abs(gain - ideal):.6f}")
+    print(f"adc_hold_err_db = {abs(gain - instant):.6f}")
+    print(f"vout_creep_mv = {creep * 1e3:.4f}")
 
 
 def _calibration(table, clock, level):
@@ -190,15 +244,15 @@ def _calibration(table, clock, level):
 
 
 def _offset(args):
-    table = read_table(Path(args.dir) / "cal.txt", ["vout", "vcm", "p2", "done", "rst", "v1"])
+    table = read_table(Path(args.dir) / "cal.txt", ["vout", "vcm", "p1", "p2", "done", "rst", "v1", "bot", "smp"])
     release, finish, cycles = _calibration(table, args.clock, args.level)
     untrimmed = output_offset(table, args.window, args.skip_reset, args.level)
-    running = falling_edges(table["time"], table["p2"], args.level)
+    running = falling_edges(table["time"], table["bot"], args.level)
     trimmed = output_offset(table, args.window, int(np.searchsorted(running, finish)) + args.settle, args.level)
     # Final azr interval, with cal already low: the op-amps sit at vcm plus their residuals
     period = 1 / args.clock
-    residual1 = held_offset(table, "v1", finish - 4 * period, finish - 2 * period)
-    residual2 = held_offset(table, "vout", finish - 4 * period, finish - 2 * period)
+    residual1 = phase_end_offset(table, "v1", finish - 4 * period, finish - 1.5 * period, args.level)
+    residual2 = phase_end_offset(table, "vout", finish - 4 * period, finish - 1.5 * period, args.level)
     print(f"cal_cycles = {cycles}")
     print(f"offset_untrimmed_mv = {abs(untrimmed) * 1e3:.4f}")
     print(f"offset_mv = {abs(trimmed) * 1e3:.4f}")
@@ -208,9 +262,9 @@ def _offset(args):
 
 
 def _powerup(args):
-    table = read_table(Path(args.dir) / "powerup.txt", ["vout", "vcm", "p2", "done", "rst"])
+    table = read_table(Path(args.dir) / "powerup.txt", ["vout", "vcm", "p2", "done", "rst", "bot", "smp"])
     release, finish, cycles = _calibration(table, args.clock, args.level)
-    running = falling_edges(table["time"], table["p2"], args.level)
+    running = falling_edges(table["time"], table["bot"], args.level)
     after = int(np.searchsorted(running, finish))
     trimmed = output_offset(table, args.window, after + 30, args.level)
     print(f"release_us = {release * 1e6:.4f}")

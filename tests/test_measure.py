@@ -20,27 +20,50 @@ UNITS = {"G": 7, "A": 7, "D": 32, "C": 9, "F": 9, "B": 16}
 # ---- Synthetic records ---------------------------------------------------------
 
 def clocks(time):
-    """p1 high in the first half of each period, p2 in the second, 5 ns apart."""
+    """p1 and p2 lag the clock's halves by 3 ns and 2 ns, as the clock generator's do."""
     phase = np.mod(time, 1 / CLOCK) * CLOCK
-    p1 = np.where((phase > 0.01) & (phase < 0.49), VDD, 0.0)
-    p2 = np.where((phase > 0.51) & (phase < 0.99), VDD, 0.0)
+    p1 = np.where((phase > 0.015) & (phase < 0.49), VDD, 0.0)
+    p2 = np.where((phase > 0.515) | (phase < 0.01), VDD, 0.0)
     return p1, p2
 
 
-def tone_record(cycles=200, input_amplitude=0.3, output_amplitude=0.3, sign=1.0, rz=False):
-    time = np.arange(0, cycles / CLOCK, 1e-9)
+def adc_phases(time):
+    """The bench ADC's bottom plate (21-199 ns) and top plate (114-210 ns) switches."""
+    phase = np.mod(time, 1 / CLOCK) * CLOCK
+    bottom = np.where((phase > 0.105) & (phase < 0.995), VDD, 0.0)
+    top = np.where((phase > 0.57) | (phase < 0.05), VDD, 0.0)
+    return bottom, top
+
+
+def held(time, value, bottom):
+    """value while the bottom plate is closed, then its level at the opening, as a held capacitor gives."""
+    result = np.array(value, float)
+    closed = bottom > 0
+    for i in range(1, len(time)):
+        if not closed[i]:
+            result[i] = result[i - 1]
+    return result
+
+
+def tone_record(cycles=200, input_amplitude=0.3, output_amplitude=0.3, sign=1.0, rz=False, hold_gain=1.0):
+    # A record runs 50 ns past its last cycle, so the ADC's last hold is in it
+    time = np.arange(0, (cycles + 0.25) / CLOCK, 1e-9)
     p1, p2 = clocks(time)
+    bottom, top = adc_phases(time)
     vcm = np.full_like(time, 0.9)
     vin = vcm + input_amplitude * np.sin(2 * np.pi * TONE * time)
     vout = vcm + sign * output_amplitude * np.sin(2 * np.pi * TONE * time + 0.4)
     if rz:  # valid only in p2, at vcm otherwise
         vout = np.where(p2 > 0, vout, vcm)
-    return {"time": time, "vin": vin, "vout": vout, "vcm": vcm, "p1": p1, "p2": p2}
+    adcb = np.full_like(time, 0.9)
+    adct = adcb + held(time, hold_gain * (vout - vcm), bottom)
+    return {"time": time, "vin": vin, "vout": vout, "vcm": vcm, "p1": p1, "p2": p2,
+            "adct": adct, "adcb": adcb, "smp": top, "bot": bottom}
 
 
 def write(path, table, names):
     rows = np.column_stack([table["time"], *(table[name] for name in names)])
-    header = " ".join(["time", *(f"v({name})" if name in ("vin", "vout", "vcm") else f"v(xdut.{name})" for name in names)])
+    header = " ".join(["time", *(f"v(xdut.{name})" if name in ("p1", "p2") else f"v({name})" for name in names)])
     np.savetxt(path, rows, header=header, comments="", fmt="%.9e")
 
 
@@ -86,6 +109,30 @@ def test_tone_gain_samples_output_in_p2():
     assert measure.tone_gain(table, TONE, CLOCK, 100, 100, VDD / 2) == pytest.approx(0.0, abs=0.01)
 
 
+def test_tone_gain_reads_the_held_value():
+    # A hold that loses 2 % shows in the held gain, and not at the sampling instant
+    table = tone_record(hold_gain=0.98)
+    held_gain = measure.tone_gain(table, TONE, CLOCK, 100, 100, VDD / 2)
+    instant_gain = measure.tone_gain(table, TONE, CLOCK, 100, 100, VDD / 2, held=False)
+    assert held_gain == pytest.approx(20 * math.log10(0.98), abs=0.005)
+    assert instant_gain == pytest.approx(0.0, abs=0.005)
+
+
+def test_adc_top_plate_opening_first_fails():
+    table = tone_record()
+    table["smp"], table["bot"] = table["bot"], table["smp"]
+    with pytest.raises(MeasureError, match="opens before"):
+        measure.tone_gain(table, TONE, CLOCK, 100, 100, VDD / 2)
+
+
+def test_phase_creep_known_slope():
+    # vout climbs 1 mV every 20 ns in p2 only, so the creep is 1 mV
+    table = tone_record(cycles=40, input_amplitude=0.0, output_amplitude=0.0)
+    table["vout"] = table["vcm"] + np.where(table["p2"] > 0, 0.05 * table["time"] / 1e-6, 0.0)
+    creep = measure.phase_creep(table, "vout", 20, 10, VDD / 2)
+    assert creep == pytest.approx(1e-3, rel=0.05)
+
+
 def test_tone_gain_short_record_fails():
     with pytest.raises(MeasureError, match="short"):
         measure.tone_gain(tone_record(cycles=150), TONE, CLOCK, 100, 100, VDD / 2)
@@ -129,10 +176,29 @@ def test_output_offset_keeps_sign():
     assert measure.output_offset(table, 20, 10, VDD / 2) == pytest.approx(0.003, abs=1e-9)
 
 
-def test_held_offset_outside_record_fails():
+def test_output_offset_reads_before_the_adc_edge():
+    # The ADC's own gate edge kicks vout by 2 mV from 0.5 ns before its crossing
+    table = tone_record(cycles=40, input_amplitude=0.0, output_amplitude=0.0)
+    phase = np.mod(table["time"], 1 / CLOCK) * CLOCK
+    table["vout"] = table["vcm"] + 0.001 + np.where((phase > 0.9925) & (phase < 0.9975), 0.002, 0.0)
+    assert measure.output_offset(table, 20, 10, VDD / 2) == pytest.approx(0.001, abs=1e-9)
+
+
+def test_phase_end_offset_ignores_edge_kicks():
+    # 20 mV kicks for 5 ns after every phase edge would move a time average by about 1 mV
+    table = tone_record(cycles=20, input_amplitude=0.0, output_amplitude=0.0)
+    phase = np.mod(table["time"], 1 / CLOCK) * CLOCK
+    kicked = ((phase > 0.015) & (phase < 0.04)) | ((phase > 0.515) & (phase < 0.54))
+    table["v1"] = table["vcm"] + 0.0005 + np.where(kicked, 0.02, 0.0)
+    assert measure.phase_end_offset(table, "v1", 2e-6, 3e-6, VDD / 2) == pytest.approx(0.0005, abs=1e-9)
+    table["v1"] = table["vcm"] - 0.0007 + np.where(kicked, 0.02, 0.0)
+    assert measure.phase_end_offset(table, "v1", 2e-6, 3e-6, VDD / 2) == pytest.approx(-0.0007, abs=1e-9)
+
+
+def test_phase_end_offset_outside_record_fails():
     table = tone_record(cycles=20)
     with pytest.raises(MeasureError):
-        measure.held_offset(table, "vout", 3e-6, 5e-6)
+        measure.phase_end_offset(table, "vout", 3e-6, 5e-6, VDD / 2)
 
 
 def test_worst_in_both_orders():
@@ -152,7 +218,7 @@ def test_rising_edge_interpolates():
 # ---- Files ---------------------------------------------------------------------
 
 def test_read_table_names_columns(tmp_path):
-    write(tmp_path / "tone.txt", tone_record(cycles=3), ["vin", "vout", "vcm", "p1", "p2"])
+    write(tmp_path / "tone.txt", tone_record(cycles=3), measure.TONE_COLUMNS)
     table = measure.read_table(tmp_path / "tone.txt", ["vin", "p1"])
     assert set(table) == {"time", "vin", "p1"}
 
@@ -169,7 +235,7 @@ def test_read_table_missing_file(tmp_path):
 
 
 def test_tone_command_prints_error(tmp_path, capsys, monkeypatch):
-    write(tmp_path / "tone.txt", tone_record(cycles=200, output_amplitude=0.15), ["vin", "vout", "vcm", "p1", "p2"])
+    write(tmp_path / "tone.txt", tone_record(cycles=200, output_amplitude=0.15), measure.TONE_COLUMNS)
     (tmp_path / "run.sp").write_text((CASES / "biquad_units.spice").read_text())
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert measure.main(["tone", str(tmp_path)]) == 0

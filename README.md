@@ -59,12 +59,14 @@ Both planted faults (bias_startup_gate, opamp_tail_width) were caught in the sam
 
 ## 2. Use
 
-Two commands install what they need (Python packages from requirements.txt) and run on a machine with the SKY130 kit under `PDK_ROOT`, ngspice with d_cosim, Icarus Verilog and signoff:
+The commands below install the Python packages of requirements.txt and run on a machine with the SKY130 kit under `PDK_ROOT`, ngspice with d_cosim, Icarus Verilog, KLayout's Python module under `$PYTHON_EXE`, Magic, Netgen and signoff:
 
 | Command | What it does |
 |---|---|
 | `make demo` | runs the whole filter at tt with a 100 kHz tone, prints its gain error and power, and writes build/demo/filter_tone_tt.png |
 | `make test` | runs the pytest tests, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
+| `make layout` | draws the op-amp with its trim DAC into build/layout/ (KLayout's Python module, from `$PYTHON_EXE`) |
+| `make crossings` | runs the short benches at six crossings of process, supply, temperature and passives outside CI and writes doc/crossings.md |
 
 `make test` is the project's test command, and `.ci/run` calls it. The sign-off tool `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints.
 
@@ -74,11 +76,14 @@ The following table lists where each part lies.
 
 | Path | Contents |
 |---|---|
-| ip/ | one SPICE file a block: misfit_opamp, misfit_trimdac, misfit_bias, misfit_tgate, misfit_clkgen, and the parents misfit_biquad and misfit |
+| ip/ | one SPICE file a block: misfit_opamp, misfit_trimdac, misfit_bias, misfit_tgate, misfit_tgate_vg, misfit_clkgen, misfit_readout, and the parents misfit_biquad and misfit |
 | ip/biquad_caps.py | types the capacitor arrays of misfit_biquad |
+| ip/cell_loads.py | types ip/cell_loads.txt, the drain-junction loads of the kit cells' outputs |
+| layout/ | klayout.db scripts that draw the op-amp with its trim DAC |
 | rtl/misfit_cal.sv | the start-up search |
 | benches/ | ngspice decks, the d_cosim wrapper of the logic and the gm/Id deck with its plot script |
 | misfit/measure.py | gain, offset and calibration figures from the decks' waveforms |
-| signoff/ | the locked limits, the configuration with the project's own rows, and the pending list |
+| misfit/crossings.py | the configuration of the corner crossings and its record in doc/crossings.md |
+| signoff/ | the locked limits, the configurations of the filter (misfit.toml) and of the drawn op-amp (opamp.toml), and the pending list |
 | tests/ | pytest tests of the measurements, their cases, and the planted faults |
-| doc/ | design review, design failures, CPU time per bench, plots |
+| doc/ | datasheet, design review, design failures, corner crossings, CPU time per bench, plots |

@@ -2,7 +2,7 @@
 
 Each note gives what failed, where it was seen, the cause, and the fix or the row that now lists it.
 
-Every figure is from the schematic. The figure of a failure comes from the design run of the bench and corner in its first line, one `signoff sim signoff/misfit.toml BENCH --corner CORNER` (or the deck that the line names). A figure after a fix that names its row, the bias start-up times, the filter_tone run time and the open calibration figures come from the whole sign-off run of 2026-12-25 on commit c97e35c, whose table is in the README, section 1. The trim reference loop's 66.5 deg comes from the loop-break AC deck of its design run, which is not part of CI.
+Every figure is from the schematic unless a note says extracted. The figure of a failure comes from the design run of the bench and corner in its first line, one `signoff sim signoff/misfit.toml BENCH --corner CORNER` (or the deck that the line names). In sections 1 to 4, a figure after a fix that names its row, the bias start-up times, the filter_tone run time and the calibration figures come from the whole sign-off run of 2026-12-25 on commit c97e35c. Section 5 holds the failures met while the first cut's review was worked off; its figures come from the design runs that each note names. The trim reference loop's 66.5 deg comes from the loop-break AC deck of its design run, which is not part of CI.
 
 ## 1. Op-amp
 
@@ -44,12 +44,12 @@ Every sink is built of W = 1 um unit fingers, 0.07 LSB to 0.21 LSB (row trim_dnl
 **Phase margin of 27.5 deg in azr.**
 Seen at ss, 1.62 V and 125 C in opamp_loop, outside the three corners.
 Both nulling devices are weak when hot at 1.62 V, so Rz reaches 4.3 kOhm and its zero falls below crossover with light loads.
-Open, listed as row phase_margin_slow_hot.
+The nulling resistor now follows 1/gm6 through a replica (section 5), 76.5 deg there in the loaded bench (row phase_margin_temps).
 
 **Wrong comparator decision at -0.2 mV.**
 Seen at slow_cold in opamp_compare.
 The op-amp leaves azr at vcm, 0.9 V, and must fall to the NAND threshold, about 0.2 V lower at 1.62 V, while its dominant pole (A0 over GBW, about 16 us) lets it move only about 0.2 V in 20 cycles.
-Open, listed as row compare_errors.
+misfit_readout now compares against the op-amp's own azr level, 0 wrong decisions in 8 samples at each corner and at ss 125 C and ff -40 C (row compare_errors).
 
 ## 2. Bias
 
@@ -109,10 +109,97 @@ cal starts those nodes and both outputs at 0.9 V and runs 32 reset cycles, readi
 
 **Injection of 1.69 mV to 2.29 mV.**
 Seen at tt in cal, and up to 1.28 mV at fast_hot, against the 1.0 mV budget; slow_cold reads 0.46 mV to 0.66 mV.
-The right-plate switches' turn-off charge splits unevenly between vg1 and the floating plate node, which the half-size dummies cannot cancel over a cycle.
-Open, listed as row injection.
+The cause given first, an uneven split that the dummies cannot cancel, was not borne out by later runs. The NMOS of each right-plate gate turns off after its PMOS (p_b leads p), so the charge splits differently on the two edges of a plate (section 5).
+The right-plate switches are one PMOS each (misfit_tgate_vg), and the figure was also read off the bench ADC's own edge (row injection).
 
 **OA1 residual of 0.97 mV.**
 Seen at slow_cold, mismatch sample 7, in cal, against 0.85 mV.
 The LSB decision is biased by the readout threshold, the same cause as the wrong decision in opamp_compare.
-Open, listed as row residual.
+misfit_readout, 0.49 mV worst over 8 samples at slow_cold in a design run of cal (row residual).
+
+## 5. Review of the first cut
+
+**Phase margin of 32 deg to 48 deg with Rz·gm6 near 1.**
+Seen at tt and fast_hot in opamp_loop, with the replica-biased nulling device first sized for Rz·gm6 of 1.2 to 1.4.
+With 1.3 mS of gm6 the second-stage pole sits at 0.7 to 2 times the unity-gain frequency.
+Rz·gm6 is set to about 3.4, so the nulling zero sits near that pole.
+
+**Replica current source out of saturation.**
+Seen at fast_hot, 125 C, in a DC deck of the replica (-120 mV of headroom).
+Xz and Xr3 picked up 0.18 V of body effect with their bodies on vss.
+Each stands in its own isolated p-well with its body on its source side, and Xcp and Xrg were widened.
+
+**Rz·gm6 spread from 2.6 to 3.9.**
+Seen across corners in the same DC deck.
+A single wide Xz did not match the narrow Xr3.
+Xz is 14 fingers of Xr3's width, 3.2 to 3.6.
+
+**Open-loop gain of 69.3 dB.**
+Seen at ss, 125 C in opamp_loop.
+Xc2 fell into triode (VDS of 0.11 V) once Xcm was widened.
+Xcm at 0.6 times Xcp, 110 mV of margin on Xc2.
+
+**opamp_loop took 22 s to 32 s of CPU.**
+Seen at slow_cold, -40 C, with ten configurations.
+The bleed devices were off with their gates at 1.4 V, and gmin stepping failed.
+Bleed gates at vdd, KLU, 20 points a decade.
+
+**Gain error of 0.10 dB at tt.**
+Seen at tt in filter_tone.
+The bench ADC opened its sampling switch and closed its reset switch on the same clock edge, and the gain was read at the onset of the kick that followed. With the ADC reset and sampled apart, the gain read at its sampling instant is 0.006 dB from the ideal.
+The bench ADC samples on its bottom plate, opened 15 ns before p2 ends, and its held value is read (row gain).
+
+**Held gain 0.065 dB high.**
+Seen at tt in filter_tone with the ADC value read after its top plate opened.
+The top plate's signal-dependent injection split between the capacitor and its bottom plate's parasitics.
+The held value is read 1 ns after the bottom plate opens, while the top plate still follows vout.
+
+**Injection of 2.13 mV at fast_hot.**
+Seen at fast_hot in a whole-filter bench at rest (vin at vcm, nominal devices), against the 1.0 mV budget.
+Each right-plate gate's NMOS turns off after its PMOS, so the charge splits differently on the two edges of r1. A gate balanced at 1.8 V (11.9/0.15 um NMOS beside 6.2/0.35 um PMOS) still gave 1.62 mV, and vcm kicks were ruled out with an ideal vcm on the r1 switch.
+The right-plate switches are one PMOS-LVT each (misfit_tgate_vg, 10/0.35 um, 2.58 kOhm at slow_cold): 0.32 mV at fast_hot, 0.09 mV at tt, 0.02 mV at slow_cold, 0.17 mV at ss, 1.62 V, 125 C and 0.08 mV at ff, 1.98 V, -40 C, read 1 ns before the ADC's edge.
+
+**Injection of 1.28 mV to 1.60 mV in cal after that fix.**
+Seen at fast_hot in cal, 8 samples.
+The bench ADC's bottom-plate gate feeds through its capacitor onto vout, and vout was read during that edge.
+vout is read 1 ns before the ADC's bottom plate opens, 0.25 mV to 0.54 mV on the same waveforms (row injection).
+
+**Offset 0.8 mV high from the simulator's tolerance.**
+Seen at fast_hot in the whole-filter bench at rest, with the first-cut switches (4.00 mV at the default tolerance, 3.19 mV at reltol = 1e-4).
+ngspice's default reltol allows 0.9 mV of error at 0.9 V.
+Open. The benches keep the default tolerance to stay within their CPU budgets, so offsets carry this error.
+
+**Readout drew 74 nA with cal low.**
+Seen at fast_hot in a copy of opamp_compare with en held low.
+A 0.15 um header leaked about 0.2 uA.
+Header of 1/0.5 um, 0.14 nA.
+
+**Settling of 105.9 ns.**
+Seen at slow_cold, -40 C, in opamp_step, OA1 transfer, with the extracted op-amp, once the bench drove the step through the left-plate switches.
+The 10 um PMOS-only right-plate switch Xr1g current-limits near 40 uA when the 1.14 V plate step pulls r1 to -0.13 V, so v1 ramps for about 40 ns. C samples v1 into vcm meanwhile, and its charging current through the 1 kOhm source lifts vcm by about 24 mV. OA1 follows that kick on its non-inverting input, and the overshoot and the vcm recovery take another 40 ns to fall inside 0.5 mV.
+Open, listed in signoff/pending. Recorded attempts, all at slow_cold with the extracted op-amp: 14 um and 16 um switches gave 87.7 ns and 81.9 ns, 20 um 74.1 ns and then 85.5 ns once the trim DAC's units were widened (the tail hovers within 0.1 mV of the band edge, so the time jumps), 24 um 87.8 ns, 30 um 85.9 ns, and a second 10 um switch beside each of Xr1g and Xr2g 88.6 ns. A 100 kOhm and 2 pF filter on the op-amps' non-inverting inputs integrated the vcm kick and gave 152 ns. The 20 um switches also raised the injected offset at fast_hot from 0.25-0.54 mV to 1.30-1.70 mV (8 samples), so the 10 um switch stays. Below 80 ns needs a faster op-amp (more gm1 at the same phase margin) or a quieter reference than 1 kOhm and 5 pF.
+
+**Follower steps of 88.7 ns.**
+Seen at slow_cold in opamp_step, OA2 hold, with its 0.5 V step on the non-inverting input.
+At 0.65 V of input the tail sits at 60 mV in triode, and the cascode bias (vgc) then takes about 40 ns to follow the tail back up through its 1.4 uA branch. In the filter an op-amp that holds keeps its inputs at vcm and never steps.
+The follower steps are printed apart (follower_settle, reported), and the settle rows judge the two transfers.
+
+**GBW of 34 MHz to 55 MHz.**
+Seen at every corner in opamp_loop once the op-amp's gain was read with the OA1 transfer network as its load.
+The extraction divided the loop gain by the transfer to the inverting input alone, while C carries v1 into vcm, the op-amp's other input, at about -13 dB at the crossover.
+Divided by the differential transfer, 57.4 MHz at tt against 57.9 MHz from a direct open-loop AC. On the extracted op-amp tt reads 53.0 MHz against the 55 MHz budget (row gbw_typical, listed in signoff/pending).
+
+**Extracted phase margin of 50.4 deg.**
+Seen at fast_hot, -40 C, in the op-amp's own configuration (OA2 in azr with p2 high), with Xz at 18 fingers.
+The drawn output and first-stage nodes carry several times their estimated wire loads, and the heavily loaded OA2 configurations want a larger Rz.
+Xz at 14 fingers, 56.7 deg extracted. The lightly loaded configurations then lose margin under mismatch, 49.5 deg to 50.0 deg at fast_hot, 125 C (row phase_margin_mismatch, listed in signoff/pending).
+
+**Trim DNL of 0.54 LSB under mismatch.**
+Seen at slow_cold in trim_range with 8 mismatch samples (row trim_dnl_mismatch), sample 3, with unit fingers of 1/4 um.
+The MSB step sums the errors of 31 units against 16, and 4 um2 units spread about 2 % in current.
+The units are 2/4 um, 0.45 LSB at worst over the 24 samples. The LSB itself still spreads over 1.3 mV at fast_hot in 4 of 24 samples (row trim_lsb_mismatch, listed in signoff/pending).
+
+**GBW of 43.97 MHz at slow_cold.**
+Seen in opamp_loop once the wider DAC units were drawn, against 44 MHz (44.37 MHz before).
+The cause was not isolated. Only the DAC units and the drawing around them had changed.
+Miller capacitor from 27.4 um to 27.2 um square, 44.35 MHz, and the extracted margin at fast_hot, -40 C falls from 56.6 deg to 56.1 deg.

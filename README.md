@@ -15,47 +15,61 @@ MISFIT is a switched-capacitor second-order low-pass filter on SKY130 for the an
  misfit_cal ──► trim1[4:0], trim2[4:0], cal, azr, shorted, done
 ```
 
-The circuit is hand-written SPICE on the kit's devices and standard cells, the calibration logic is SystemVerilog, and the benches are plain ngspice decks with Python measurements. The datasheet is not written yet.
+The circuit is hand-written SPICE on the kit's devices and standard cells, the calibration logic is SystemVerilog, and the benches are plain ngspice decks with Python measurements. The op-amp with its trim DAC is drawn by a klayout.db script, and every bench of the filter simulates its extracted netlist. The datasheet is not written yet.
 
 ## 1. Results
 
-All figures below come from the schematic (the hand-written SPICE netlists, no layout extracted), in the one whole `signoff run signoff/misfit.toml` that `.ci/run` made on a clean clone of commit c97e35c on 2026-12-25 (signoff 1.6c, verdict SIGNOFF OPEN). Each row gives its worst figure and the corner where it fell; the corners are tt, slow_cold and fast_hot, and the cal rows take 8 fixed-seed mismatch samples at each.
+The figures below come from the whole `signoff run` of each configuration that `.ci/run` made on a clean clone of commit 988b900 on 2026-12-25 (signoff 1.6c). In signoff/misfit.toml the op-amps and their trim DACs are the extracted layout (capacitance only), and every other block is its schematic with junction areas and estimated wire loads. The tool's own table words every models row "on the schematic" even so. signoff/opamp.toml holds the drawn op-amp alone, extracted. Each row gives its worst figure and where it fell. The corners are tt, slow_cold (ss, 1.62 V, -40 C, passives high) and fast_hot (ff, 1.98 V, 125 C, passives low), and rows with samples take 8 fixed-seed mismatch samples at each.
+
+The verdicts were SIGNOFF PASS for opamp and SIGNOFF OPEN for misfit, whose missed rows all stand in signoff/pending.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| settle (op-amp, 0.1 % of a 0.5 V step) | at most 80 ns | 59.8 ns | slow_cold | met |
-| phase_margin (every phase) | at least 55 deg | 63.2 deg | fast_hot | met |
-| phase_margin_slow_hot (ss, 1.62 V, 125 C) | at least 55 deg | 27.5 deg | slow_cold at 125 C | missed, pending |
-| trim_range | at least 15 mV | 17.3 mV | slow_cold | met |
-| gain_typical (100 kHz, 0.6 Vpp) | at most 0.3 dB | 0.099 dB | tt | met |
-| gain (every corner) | at most 0.3 dB | 0.113 dB | fast_hot | met |
-| power | at most 3 mW | 1.35 mW | tt | met |
-| offset_trimmed | at most 4 mV | 3.16 mV | tt sample 5 | met |
+| opamp: phase_margin (drawn op-amp, -40 C to 125 C) | at least 55 deg | 56.1 deg | fast_hot at -40 C | met |
+| opamp: DRC, LVS, extraction | zero errors, match | passed | | met |
+| settle (op-amp, 0.1 % of a 0.5 V step, both transfers) | at most 80 ns | 105.5 ns | slow_cold | missed, pending |
+| settle_temps (-40 C, 27 C, 125 C) | at most 80 ns | 105.5 ns | slow_cold at -40 C | missed, pending |
+| follower_settle (hold configurations, reported) | no limit | 40.1 to 88.7 ns | | measured |
+| phase_margin (every phase) | at least 55 deg | 60.2 deg | fast_hot | met |
+| phase_margin_temps | at least 55 deg | 55.8 deg | fast_hot at -40 C | met |
+| phase_margin_mismatch (-40 C and 125 C) | at least 55 deg | 49.7 deg | fast_hot at 125 C, sample 3 | missed, pending |
+| gbw_typical | at least 55 MHz | 53.0 MHz | tt | missed, pending |
+| gbw (every corner) | at least 44 MHz | 44.3 MHz | slow_cold | met |
+| gbw_temps | at least 44 MHz | 42.3 MHz | slow_cold at 125 C | missed, pending |
+| open_loop_gain / open_loop_gain_temps | at least 70 dB | 72.1 dB | fast_hot at 125 C | met |
+| vds_margin (-40 C and 125 C) | at least 50 mV | 82.3 mV | slow_cold at -40 C | met |
+| opamp_supply | at most 350 uA | 341.9 uA | tt | met |
+| pole_ratio, nulling_ratio, replica_headroom (reported) | no limit | 1.82 to 3.96, 2.73 to 3.64, 0.44 to 175 mV | | measured |
+| trim_range | at least 15 mV | 17.8 mV | slow_cold | met |
+| trim_range_mismatch | at least 15 mV | 17.3 mV | slow_cold, sample 1 | met |
+| trim_lsb_low / trim_lsb_high | 1.07 to 1.3 mV | 1.185 / 1.272 mV | slow_cold / fast_hot | met |
+| trim_lsb_mismatch | 1.07 to 1.3 mV | 1.342 mV | fast_hot, sample 8 | missed, pending |
+| trim_dnl / trim_dnl_mismatch | at most 0.5 LSB | 0.137 / 0.452 LSB | fast_hot / slow_cold, sample 7 | met |
+| trim_monotonic / trim_monotonic_mismatch | at most 0 | 0 | every corner and sample | met |
+| gain_typical (100 kHz, 0.6 Vpp) | at most 0.3 dB | 0.00004 dB | tt | met |
+| gain (every corner) | at most 0.3 dB | 0.0074 dB | slow_cold | met |
+| power | at most 3 mW | 1.32 mW | tt | met |
+| offset_trimmed | at most 4 mV | 1.30 mV | tt, sample 3 | met |
 | cal_cycles | at most 256 | 212 | every sample | met |
-| offset_untrimmed (reported) | no limit | 0.50 to 5.88 mV | range over the 24 samples | measured |
-| bias_startup | at most 5 us | 2.08 us | slow_cold, 1 us ramp | met |
-| ron (switch, 0.5 V to 1.3 V) | at most 3 kOhm | 2.74 kOhm | slow_cold | met |
+| offset_untrimmed (reported) | no limit | 0.08 to 5.99 mV | over the 24 samples | measured |
+| residual (OA1 after trim) | at most 0.85 mV | 0.69 mV | tt, sample 3 | met |
+| injection | at most 1 mV | 0.45 mV | fast_hot, sample 3 | met |
+| offset_powerup | at most 4 mV | 0.53 mV | slow_cold | met |
+| compare_errors (at +-0.2 mV) | at most 0 | 0 | every sample | met |
+| bias_startup / bias_startup_mismatch | at most 5 us | 2.08 / 2.12 us | slow_cold, 1 us ramp | met |
+| startup_current / startup_current_mismatch | at most 1 uA | 0.41 uA | fast_hot | met |
 | bias_sensitivity | at most 4 %/V | 1.45 %/V | slow_cold | met |
-| startup_current | at most 1 uA | 0.41 uA | fast_hot | met |
-| trim_lsb_low / trim_lsb_high | 1.07 to 1.3 mV | 1.156 / 1.250 mV | slow_cold / fast_hot | met |
-| trim_dnl | at most 0.5 LSB | 0.21 LSB | fast_hot | met |
-| trim_monotonic | at most 0 | 0 | every corner | met |
-| gbw_typical | at least 55 MHz | 61.1 MHz | tt | met |
-| gbw (every corner) | at least 44 MHz | 45.7 MHz | slow_cold | met |
-| open_loop_gain | at least 70 dB | 70.8 dB | fast_hot | met |
-| compare_errors (at +-0.2 mV) | at most 0 | 1 | slow_cold | missed, pending |
-| nonoverlap | at least 2 ns | 2.52 ns | fast_hot | met |
-| nonoverlap_fast_cold (ff, 1.98 V, -40 C) | at least 2 ns | 2.24 ns | fast_hot at -40 C | met |
-| phase_width | at least 88 ns | 89.1 ns | slow_cold | met |
+| ron (switch, 0.5 V to 1.3 V) | at most 3 kOhm | 2.74 kOhm | slow_cold | met |
+| ron_vg (right-plate switch) | at most 3 kOhm | 2.58 kOhm | slow_cold | met |
+| nonoverlap / nonoverlap_fast_cold | at least 2 ns | 2.57 / 2.24 ns | fast_hot / fast_hot at -40 C | met |
+| phase_width | at least 88 ns | 88.9 ns | slow_cold | met |
 | phase_edge | at most 1 ns | 0.55 ns | slow_cold | met |
-| phase_delay | at least 1 ns | 1.41 ns | fast_hot | met |
+| phase_delay | at least 1 ns | 1.49 ns | fast_hot | met |
 | smoke_code1 / smoke_code2 (logic in Icarus) | 23 / 7 | 23 / 7 | tt | met |
-| residual (OA1 after trim) | at most 0.85 mV | 0.97 mV | slow_cold sample 7 | missed, pending |
-| injection | at most 1 mV | 2.29 mV | tt sample 5 | missed, pending |
-| offset_powerup (reset released at 1.62 V) | at most 4 mV | 1.50 mV | slow_cold | met |
-| model_gain, noise, sndr, logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_route, opamp_area | see the specification | not measured | | not built, pending |
+| opamp_area (reported) | no limit | 14271 um2 | bounding box of misfit_opamp | measured |
+| model_gain, noise, sndr, logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_route | see the specification | not measured | | not built, pending |
 
-Both planted faults (bias_startup_gate, opamp_tail_width) were caught in the same run. The datasheet is not written yet.
+All three planted faults (bias_startup_gate, opamp_tail_width, opamp_dac_crossed) were caught in the same runs. The short benches were also run at six crossings of process, supply, temperature and passives outside CI, with five rows missed there (doc/crossings.md, listed in signoff/pending). A whole `.ci/run` took 66 minutes (3965 s) on 8 cores, against the 30 minutes aimed at (doc/cpu_time.md).
 
 ## 2. Use
 
@@ -86,4 +100,5 @@ The following table lists where each part lies.
 | misfit/crossings.py | the configuration of the corner crossings and its record in doc/crossings.md |
 | signoff/ | the locked limits, the configurations of the filter (misfit.toml) and of the drawn op-amp (opamp.toml), and the pending list |
 | tests/ | pytest tests of the measurements, their cases, and the planted faults |
-| doc/ | datasheet, design review, design failures, corner crossings, CPU time per bench, plots |
+| misfit/cputime.py, misfit/plot.py | the CPU time table of a sign-off run, and the demo's plot |
+| doc/ | design review, design failures, corner crossings, CPU time per bench, plots (gm/Id, the drawn op-amp) |

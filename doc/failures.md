@@ -180,7 +180,7 @@ The 10 um PMOS-only right-plate switch Xr1g current-limits near 40 uA when the 1
 Open, listed in signoff/pending. Recorded attempts, all at slow_cold with the extracted op-amp: 14 um and 16 um switches gave 87.7 ns and 81.9 ns, 20 um 74.1 ns and then 85.5 ns once the trim DAC's units were widened (the tail hovers within 0.1 mV of the band edge, so the time jumps), 24 um 87.8 ns, 30 um 85.9 ns, and a second 10 um switch beside each of Xr1g and Xr2g 88.6 ns. A 100 kOhm and 2 pF filter on the op-amps' non-inverting inputs integrated the vcm kick and gave 152 ns. The 20 um switches also raised the injected offset at fast_hot from 0.25-0.54 mV to 1.30-1.70 mV (8 samples), so the 10 um switch stays. Below 80 ns needs a faster op-amp (more gm1 at the same phase margin) or a quieter reference than 1 kOhm and 5 pF.
 
 **Follower steps of 88.7 ns.**
-Seen at slow_cold in opamp_step, OA2 hold, with its 0.5 V step on the non-inverting input.
+Seen at slow_cold in opamp_step, OA2 hold, with its 0.5 V step on the non-inverting input, extracted op-amp.
 At 0.65 V of input the tail sits at 60 mV in triode, and the cascode bias (vgc) then takes about 40 ns to follow the tail back up through its 1.4 uA branch. In the filter an op-amp that holds keeps its inputs at vcm and never steps.
 The follower steps are printed apart (follower_settle, reported), and the settle rows judge the two transfers.
 
@@ -195,11 +195,21 @@ The drawn output and first-stage nodes carry several times their estimated wire 
 Xz at 14 fingers, 56.7 deg extracted. The lightly loaded configurations then lose margin under mismatch, 49.5 deg to 50.0 deg at fast_hot, 125 C (row phase_margin_mismatch, listed in signoff/pending).
 
 **Trim DNL of 0.54 LSB under mismatch.**
-Seen at slow_cold in trim_range with 8 mismatch samples (row trim_dnl_mismatch), sample 3, with unit fingers of 1/4 um.
+Seen at slow_cold in trim_range with 8 mismatch samples (row trim_dnl_mismatch), sample 3, with unit fingers of 1/4 um, extracted trim DAC.
 The MSB step sums the errors of 31 units against 16, and 4 um2 units spread about 2 % in current.
 The units are 2/4 um, 0.45 LSB at worst over the 24 samples. The LSB itself still spreads over 1.3 mV at fast_hot in 4 of 24 samples (row trim_lsb_mismatch, listed in signoff/pending).
 
 **GBW of 43.97 MHz at slow_cold.**
-Seen in opamp_loop once the wider DAC units were drawn, against 44 MHz (44.37 MHz before).
+Seen at slow_cold in opamp_loop, extracted op-amp, once the wider DAC units were drawn, against 44 MHz (44.37 MHz before).
 The cause was not isolated. Only the DAC units and the drawing around them had changed.
 Miller capacitor from 27.4 um to 27.2 um square, 44.35 MHz, and the extracted margin at fast_hot, -40 C falls from 56.6 deg to 56.1 deg.
+
+**Tail-width fault not caught.**
+Seen in the whole sign-off run of commit b4137cc: the planted fault opamp_tail_width left gbw at 44.35 MHz at slow_cold, as without it.
+The patch narrows Xtail in the schematic, but the filter's benches simulate the extracted layout, which the fault check did not redraw.
+The fault entry rebuilds the layout (make layout) before its run, and gbw falls to 10.8 MHz at slow_cold (design run, extracted op-amp).
+
+**Rows missed at the corner crossings.**
+Seen in `make crossings` on the committed design, extracted op-amp (doc/crossings.md): settle 128.8 ns at ss, 1.98 V, -40 C; phase margin 52.9 deg at ff, 1.98 V, 125 C with high passives; right-plate switch 3.55 kOhm at ss, 1.98 V, -40 C; GBW 42.3 MHz at ss, 1.62 V, 125 C; open-loop gain 68.4 dB at ff, 1.62 V, 125 C.
+The settle case is the one above at a higher supply, and the switch's body at vdd raises its threshold when vdd rises. The causes of the other three are not analysed yet.
+Open, each listed in signoff/pending.

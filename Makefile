@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all install build test signoff demo crossings clean
+.PHONY: all install build test signoff demo crossings response datasheet clean
 
 all: build
 
@@ -53,6 +53,28 @@ crossings: build
 	$(PYTHON) -m misfit.crossings build/crossings/crossings.toml
 	-signoff run build/crossings/crossings.toml --only spec
 	$(PYTHON) -m misfit.crossings --record build/signoff/crossings doc/crossings.md
+
+# ---- Datasheet curves and tables, outside CI --------------------------------------
+# The response of the whole filter on transistors at tt against the model and the
+# ideal: one model bench run gives the model's parameters, then nine tone runs.
+COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null)
+
+response: build
+	signoff sim signoff/misfit.toml model --corner tt --out build/response/model
+	$(PYTHON) -m misfit.model sweep --run build/response/model/spec/model/tt \
+	  --name "the model bench at tt on commit $(COMMIT)" --out build/response/tones --table doc/response.csv
+	$(PYTHON) -m misfit.figures response doc/response.csv doc/response.png \
+	  --title "tt, extracted op-amps: model bench and tone runs on commit $(COMMIT)"
+
+# The electrical characteristics and the offset plot from the last whole sign-off
+# run in SIGNOFF_BUILD. RUN names that run, for example RUN="the CI run on 1a2b3c4".
+SIGNOFF_BUILD ?= build/signoff
+
+datasheet:
+	test -n "$(RUN)" || { echo "give RUN, the words that name the sign-off run"; exit 1; }
+	$(PYTHON) -m misfit.datasheet --run "$(RUN)" --build $(SIGNOFF_BUILD)
+	$(PYTHON) -m misfit.figures offset $(SIGNOFF_BUILD)/misfit/spec/values.csv doc/offset.png \
+	  --title "cal bench, 8 mismatch samples a corner, extracted op-amps: $(RUN)"
 
 clean:
 	rm -rf build

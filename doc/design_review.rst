@@ -76,23 +76,25 @@ finding with the test or run that covers it in this project.
      - major
      - Each bit is 8 azr, 1 idle, 22 shorted and 1 idle, with 20 cycles
        counted for the decision.
-     - The logic's self-checking bench (not built yet, listed in
-       signoff/pending); cal shows the sequence on transistors.
+     - The logic's self-checking bench checks the sequence cycle by cycle
+       (row logic_bench); cal shows it on transistors.
    * - DR8
      - An adc_bridge with two thresholds gives UNKNOWN near the threshold,
        which Icarus carries into a trim bit.
      - major
      - Two kit inverters after each NAND readout, and single-threshold
        bridges.
-     - cosim_smoke and cal use in_low = in_high; the case with an unknown
-       comparator level waits for the logic bench (listed).
+     - cosim_smoke and cal use in_low = in_high; the logic bench drives an
+       unknown comparator level into every bit of both op-amps (row
+       logic_bench).
    * - DR9
      - The noise estimate left out each op-amp's sampled thermal noise,
        which alone is about 110 uVrms with Cc = 1 pF.
      - major
      - Cc about 1.5 pF, Cu = 150 fF, noise integrated to 10 beta GBW and
        folded, op-amp terms in the model.
-     - The noise bench and the model (not built yet, listed).
+     - The noise bench (row noise, each op-amp's sampled noise per phase)
+       and the model, which takes those variances (rows model_gain, sndr).
    * - DR10
      - Planted faults rerun their row at every corner, so faults on the long
        benches would take a whole run to about 45 minutes.
@@ -229,9 +231,9 @@ about what surrounds them.
        estimate gives about 9 deg less margin than unity feedback at low
        switch resistance.
      - minor
-     - Not built yet. The configuration is listed in signoff/pending
-       (azr_with_phases).
-     - opamp_loop, once the two configurations are added.
+     - Each op-amp's azr loop is run with the phases at p1 and at p2.
+     - opamp_loop, configurations xaz1p1, xaz1p2, xaz2p1 and xaz2p2 (row
+       phase_margin).
 
 5. Review of the first cut
 ==========================

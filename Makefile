@@ -62,7 +62,7 @@ COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null)
 response: build
 	signoff sim signoff/misfit.toml model --corner tt --out build/response/model
 	$(PYTHON) -m misfit.model sweep --run build/response/model/spec/model/tt \
-	  --name "the model bench at tt on commit $(COMMIT)" --out build/response/tones --table doc/response.csv
+	  --name "the model bench run at tt on commit $(COMMIT) and its tone runs" --out build/response/tones --table doc/response.csv
 	$(PYTHON) -m misfit.figures response doc/response.csv doc/response.png \
 	  --title "tt, extracted op-amps: model bench and tone runs on commit $(COMMIT)"
 

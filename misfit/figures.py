@@ -27,12 +27,12 @@ def response(table, target, title):
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.6), dpi=100, sharex=True,
                                           gridspec_kw={"height_ratios": [2, 1]})
     ideal = np.array([float(record["ideal_db"]) for record in records])
-    for key, style, label in (("ideal_db", "-", "ideal H(z)"), ("model_db", "s", "model"),
-                              ("transistors_db", "o", "transistors")):
+    for key, style, color, label in (("ideal_db", "-", "0.5", "ideal H(z)"), ("model_db", "s", "tab:orange", "model"),
+                                     ("transistors_db", "o", "tab:blue", "transistors")):
         values = np.array([float(record[key]) for record in records])
-        upper.semilogx(frequency, values, style, label=label, markersize=4, fillstyle="none")
+        upper.semilogx(frequency, values, style, color=color, label=label, markersize=4, fillstyle="none")
         if key != "ideal_db":
-            lower.semilogx(frequency, values - ideal, style, label=label, markersize=4, fillstyle="none")
+            lower.semilogx(frequency, values - ideal, style, color=color, label=label, markersize=4, fillstyle="none")
     upper.set_ylabel("gain (dB)")
     upper.set_title(title, fontsize=8)
     upper.legend(fontsize=7)

@@ -15,7 +15,7 @@ MISFIT is a switched-capacitor second-order low-pass filter on SKY130 for the an
  misfit_cal ──► trim1[4:0], trim2[4:0], cal, azr, shorted, done
 ```
 
-The circuit is hand-written SPICE on the kit's devices and standard cells, the calibration logic is SystemVerilog, and the benches are plain ngspice decks with Python measurements. The op-amp with its trim DAC is drawn by a klayout.db script, and every bench of the filter simulates its extracted netlist. The datasheet is not written yet.
+The circuit is hand-written SPICE on the kit's devices and standard cells, the calibration logic is SystemVerilog, and the benches are plain ngspice decks with Python measurements. The op-amp with its trim DAC is drawn by a klayout.db script, and every bench of the filter simulates its extracted netlist. The datasheet is doc/datasheet.md.
 
 ## 1. Results
 
@@ -81,6 +81,8 @@ The commands below install the Python packages of requirements.txt and run on a 
 | `make test` | runs the pytest tests, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
 | `make layout` | draws the op-amp with its trim DAC into build/layout/ (KLayout's Python module, from `$PYTHON_EXE`) |
 | `make crossings` | runs the short benches at six crossings of process, supply, temperature and passives outside CI and writes doc/crossings.md |
+| `make response` | runs the model bench and nine tones through the whole filter at tt, and writes doc/response.csv and doc/response.png |
+| `make datasheet RUN="..."` | writes the datasheet's characteristics table and offset plot from the last whole sign-off run in build/signoff |
 
 `make test` is the project's test command, and `.ci/run` calls it. The sign-off tool `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints.
 
@@ -95,10 +97,15 @@ The following table lists where each part lies.
 | ip/cell_loads.py | types ip/cell_loads.txt, the drain-junction loads of the kit cells' outputs |
 | layout/ | klayout.db scripts that draw the op-amp with its trim DAC |
 | rtl/misfit_cal.sv | the start-up search |
+| benches/cal_logic/ | the logic's self-checking testbench and reset test in Icarus, and the command that runs them |
+| flow/ | the stock OpenROAD flow of misfit_cal (config.mk, constraint.sdc) and the command that runs it |
 | benches/ | ngspice decks, the d_cosim wrapper of the logic and the gm/Id deck with its plot script |
 | misfit/measure.py | gain, offset and calibration figures from the decks' waveforms |
 | misfit/crossings.py | the configuration of the corner crossings and its record in doc/crossings.md |
+| misfit/model.py | the equation model of errors and noise, and its bench and response sweep |
+| misfit/noise.py | the output noise estimate from .noise and kT/C |
+| misfit/datasheet.py, misfit/figures.py | the datasheet's generated table and plots |
 | signoff/ | the locked limits, the configurations of the filter (misfit.toml) and of the drawn op-amp (opamp.toml), and the pending list |
 | tests/ | pytest tests of the measurements, their cases, and the planted faults |
 | misfit/cputime.py, misfit/plot.py | the CPU time table of a sign-off run, and the demo's plot |
-| doc/ | design review, design failures, corner crossings, CPU time per bench, plots (gm/Id, the drawn op-amp) |
+| doc/ | datasheet, design review, design failures, corner crossings, CPU time per bench, plots (gm/Id, the drawn op-amp, response, offset) |

@@ -176,7 +176,7 @@ The output offset of every mismatch sample of the cal bench, before and after th
 
 ## 7. Equation model
 
-misfit/model.py steps both integrators period by period. Each transfer aims at the value that charge conservation on its virtual ground gives with the op-amp's finite gain and residual offset, slews towards it and then settles with one time constant over the phase time that the clock generator leaves. kT/C of every switched capacitor, each op-amp's sampled noise in its transfer and OA2's noise while it holds are drawn with a fixed seed, and capacitor mismatch comes from the kit's MIM area coefficient and the unit size. The model bench (`python3 -m misfit.model bench`) takes A0 and GBW from an open-loop run with the OA1 transfer load, the slew rate and settling time constant of both transfers from 0.5 V steps, the trim LSB from the follower at every code and each op-amp's sampled noise from the noise bench's .noise runs, all at the corner of the run. It then runs the whole filter on transistors with a 100 kHz tone over 77 periods and compares the model's gain over the same window (row model_gain). Its SNDR (row sndr) comes from 8192 model periods of a 0.6 Vpp tone at 99.5 kHz, the nearest coherent frequency, with noise and slew.
+misfit/model.py steps both integrators period by period. Each transfer aims at the value that charge conservation on its virtual ground gives with the op-amp's finite gain and residual offset, slews towards it and then settles with one time constant over the phase time that the clock generator leaves. kT/C of every switched capacitor, each op-amp's sampled noise in its transfer and OA2's noise while it holds are drawn with a fixed seed, and capacitor mismatch comes from the kit's MIM area coefficient and the unit size. The model bench (`python3 -m misfit.model bench`) takes A0 and GBW from an open-loop run with the OA1 transfer load, the slew rate and settling time constant of both transfers from 0.5 V steps, the trim LSB from the follower at every code and each op-amp's sampled noise from the noise bench's .noise runs, all at the corner of the run. It then runs the whole filter on transistors with a 100 kHz tone over 77 periods and compares the model's gain over the same window (row model_gain). Its SNDR (row sndr) comes from 8192 model periods of a 0.6 Vpp tone at 100.7 kHz, the nearest coherent frequency, with noise and slew.
 
 ## 8. Blocks
 
@@ -230,6 +230,8 @@ The op-amp with its trim DAC is drawn by layout/opamp.py from the kit's layers w
 
 ![Op-amp layout](opamp_layout.png)
 
+The picture is made by `$PYTHON_EXE layout/plot.py build/layout/misfit_opamp.gds doc/opamp_layout.png 1000` from the GDS that `make layout` writes for commit b4137cc, whose layout is unchanged since.
+
 ## 10. Deviations from the specification's wording
 
 The specification asks for a two-stage Miller op-amp. The first stage carries NMOS cascodes (Xc1, Xc2) over the input pair, which that wording does not list. Without them the open-loop gain was 68.1 dB at fast_hot against 70 dB. Their gate sits one diode drop above the tail, so the input pair's drain follows the common mode, and the smallest VDS − VDSAT of the signal-path devices is held at 50 mV or more (row vds_margin).
@@ -237,3 +239,5 @@ The specification asks for a two-stage Miller op-amp. The first stage carries NM
 ## 11. Accuracy of the figures
 
 The benches keep ngspice's default tolerance (reltol = 1e-3) to hold their CPU time. It allows about 0.9 mV of error on a node at 0.9 V, and a design run of the whole filter at rest read its output offset 0.8 mV higher at that tolerance than at reltol = 1e-4, at fast_hot with the first-cut switches. Offset figures therefore carry an error of that order. The model's agreement row compares the model with one transistor run at each corner and is no proof of the model elsewhere. The noise figure is an estimate, as section 5 says.
+
+Some things were not run. No periodic noise analysis was made, and SNDR comes from the model alone, because a record long enough for it is far beyond a transistor run in CI. The model bench and the noise bench take no mismatch samples. Only the op-amp with its trim DAC is drawn, so the switches, capacitor arrays, bias, clock generator and readouts are schematics with estimated wire loads, and the routed calibration logic is not simulated with the analog blocks. The corner crossings of doc/crossings.md cover only the short benches, and they run outside CI.

@@ -213,3 +213,27 @@ The fault entry rebuilds the layout (make layout) before its run, and gbw falls 
 Seen in `make crossings` on the committed design, extracted op-amp (doc/crossings.md): settle 128.8 ns at ss, 1.98 V, -40 C; phase margin 52.9 deg at ff, 1.98 V, 125 C with high passives; right-plate switch 3.55 kOhm at ss, 1.98 V, -40 C; GBW 42.3 MHz at ss, 1.62 V, 125 C; open-loop gain 68.4 dB at ff, 1.62 V, 125 C.
 The settle case is the one above at a higher supply, and the switch's body at vdd raises its threshold when vdd rises. The causes of the other three are not analysed yet.
 Open, each listed in signoff/pending.
+
+## 6. Model, noise and logic
+
+The figures of this section come from the design runs of the model bench that each note names, `signoff sim signoff/misfit.toml model --corner CORNER`, with the extracted op-amp.
+
+**Model bench stopped on an unknown subcircuit.**
+Seen at tt in the model bench's whole-filter run.
+The netlist that signoff hands a command holds the listed blocks and the kit cells that they use, but not the buffers and inverters that misfit itself instantiates.
+The model copies the missing kit cells from the kit's standard-cell netlist into its run folder before the filter runs.
+
+**Settling time constant read in the slew.**
+Seen at tt in the model bench on a copy with the planted tail-width fault: tau of 6.3 ns for the OA1 transfer, against 12.6 ns without the fault.
+tau was read between 10 % and 1 % of the step, which the slow slew of that op-amp had not left.
+tau is read between 1 % and 0.1 %, the tail that sets the error at the end of a phase: 23.7 ns with the fault and 4.3 ns without.
+
+**Slew rate read on the step's edge.**
+Seen at every corner in the model bench: 168 V/us to 211 V/us for the OA2 transfer.
+The largest slope between two simulator points is the feedthrough of the step's edge through the capacitors.
+The slope is taken over 2 ns: 97 V/us to 116 V/us for OA2, 12.5 V/us to 53 V/us for OA1.
+
+**Output noise of 226 uVrms and model SNDR of 57.4 dB to 60.5 dB.**
+Seen at every corner in the noise bench and the model bench, against 150 uVrms and 60 dB (stretch rows).
+OA2's noise while it holds, integrated to 10 beta GBW at its output, is 173 uVrms to 233 uVrms, and the input pair's fingers lead its .noise contributions.
+Open, listed in signoff/pending.

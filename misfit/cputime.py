@@ -5,7 +5,8 @@
 
 Each run is one ngspice process on one thread, so the time from its deck (run.sp,
 written just before ngspice starts) to its last log line is its CPU time, as long
-as the machine had a core for every run.
+as the machine had a core for every run. A command bench is timed alike, from its
+command line (command.log.cmd) to its log.
 """
 
 import statistics
@@ -16,10 +17,11 @@ from pathlib import Path
 def runs(folder):
     """{bench: [seconds]} of every run under folder/spec."""
     found = {}
-    for deck in sorted(Path(folder, "spec").glob("*/*/run.sp")):
-        log = deck.with_name("run.log")
-        if log.is_file():
-            found.setdefault(deck.parent.parent.name, []).append(log.stat().st_mtime - deck.stat().st_mtime)
+    for start, end in (("run.sp", "run.log"), ("command.log.cmd", "command.log")):
+        for deck in sorted(Path(folder, "spec").glob(f"*/*/{start}")):
+            log = deck.with_name(end)
+            if log.is_file():
+                found.setdefault(deck.parent.parent.name, []).append(log.stat().st_mtime - deck.stat().st_mtime)
     return found
 
 

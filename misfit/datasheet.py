@@ -89,10 +89,10 @@ def limit(row):
     return "reported"
 
 
-def number(value):
-    if value == 0:
-        return "0"
-    digits = max(0, 3 - int(math.floor(math.log10(abs(value)))) - 1)
+def number(value, integral=False):
+    if integral or value == 0:
+        return str(int(round(value)))
+    digits = max(0, 4 - int(math.floor(math.log10(abs(value)))) - 1)
     return f"{value:.{min(digits, 5)}f}"
 
 
@@ -110,10 +110,12 @@ def characteristics(configurations):
                              f"{limit(row)} | not measured |")
                 continue
             figures = [value for _, value, _ in runs]
+            # Counts such as cycles and codes are printed as integers
+            integral = all(value == int(value) for value in figures)
             typical = [value for where, value, _ in runs if where == "tt"]
-            typ = number(typical[0]) if len(typical) == 1 else ""
-            lines.append(f"| {row.get('about', row['name'])} | {row['name']} | {number(min(figures))} | {typ} | "
-                         f"{number(max(figures))} | {runs[0][2]} | {limit(row)} | {source(row, name)} |")
+            typ = number(typical[0], integral) if len(typical) == 1 else ""
+            lines.append(f"| {row.get('about', row['name'])} | {row['name']} | {number(min(figures), integral)} | {typ} | "
+                         f"{number(max(figures), integral)} | {runs[0][2]} | {limit(row)} | {source(row, name)} |")
     return lines, missing
 
 

@@ -46,7 +46,7 @@ def test_rows_take_min_typ_and_max_over_every_run(project):
     gain = next(line for line in lines if "| gain |" in line)
     gbw = next(line for line in lines if "| gbw |" in line)
     assert "| 0.00200 | 0.00200 | 0.00700 | dB | ≤ 0.3 |" in gain
-    assert "| 42.3 | 53.0 | 70.5 | MHz | ≥ 44 |" in gbw
+    assert "| 42.30 | 53.00 | 70.50 | MHz | ≥ 44 |" in gbw
 
 
 def test_a_row_without_values_is_said_to_be_unmeasured(project):
@@ -54,6 +54,10 @@ def test_a_row_without_values_is_said_to_be_unmeasured(project):
     lines, missing = datasheet.characteristics([("misfit", project / "config.toml", project / "values.csv")])
     assert missing == ["misfit:gbw"]
     assert "not measured" in next(line for line in lines if "| gbw |" in line)
+
+
+def test_a_figure_just_under_its_limit_is_not_rounded_onto_it():
+    assert datasheet.number(59.965) in ("59.96", "59.97")
 
 
 @pytest.mark.parametrize("text", ["row,where,value,unit\ngain,tt,fast,dB\n", "name,value\ngain,1\n",

@@ -19,7 +19,7 @@ The circuit is hand-written SPICE on the kit's devices and standard cells, the c
 
 ## 1. Results
 
-The figures below come from the whole `signoff run` of each configuration that `.ci/run` made on a clean clone of commit 988b900 on 2026-12-25 (signoff 1.6c). In signoff/misfit.toml the op-amps and their trim DACs are the extracted layout (capacitance only), and every other block is its schematic with junction areas and estimated wire loads. The tool's own table words every models row "on the schematic" even so. signoff/opamp.toml holds the drawn op-amp alone, extracted. Each row gives its worst figure and where it fell. The corners are tt, slow_cold (ss, 1.62 V, -40 C, passives high) and fast_hot (ff, 1.98 V, 125 C, passives low), and rows with samples take 8 fixed-seed mismatch samples at each.
+The figures below come from the whole `signoff run` of each configuration that `.ci/run` made on a clean clone of commit 415d023 on 2026-12-26 (signoff 1.6c). In signoff/misfit.toml the op-amps and their trim DACs are the extracted layout (capacitance only), and every other block is its schematic with junction areas and estimated wire loads. The tool's own table words every models row "on the schematic" even so. The model rows come from the equation model with its parameters from simulations of the extracted op-amp at the same corner, and the noise row is an estimate from .noise and kT/C. signoff/opamp.toml holds the drawn op-amp alone, extracted. Each row gives its worst figure and where it fell. The corners are tt, slow_cold (ss, 1.62 V, -40 C, passives high) and fast_hot (ff, 1.98 V, 125 C, passives low), and rows with samples take 8 fixed-seed mismatch samples at each. The datasheet, doc/datasheet.md, gives every row with its Min, Typ and Max from the same run.
 
 The verdicts were SIGNOFF PASS for opamp and SIGNOFF OPEN for misfit, whose missed rows all stand in signoff/pending.
 
@@ -67,9 +67,15 @@ The verdicts were SIGNOFF PASS for opamp and SIGNOFF OPEN for misfit, whose miss
 | phase_delay | at least 1 ns | 1.49 ns | fast_hot | met |
 | smoke_code1 / smoke_code2 (logic in Icarus) | 23 / 7 | 23 / 7 | tt | met |
 | opamp_area (reported) | no limit | 14271 um2 | bounding box of misfit_opamp | measured |
-| model_gain, noise, sndr, logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_route | see the specification | not measured | | not built, pending |
+| model_gain (model against transistors at 100 kHz) | at most 0.1 dB | 0.0036 dB | tt | met |
+| noise (estimate from .noise and kT/C, stretch) | at most 150 uVrms | 303 uVrms | fast_hot | missed, pending |
+| sndr (model, 0.6 Vpp at 100.7 kHz, stretch) | at least 60 dB | 57.36 dB | fast_hot | missed, pending |
+| logic_bench (failed checks of the Icarus bench) | at most 0 | 0 | | met |
+| logic_reset (unknown outputs after reset) | at most 0 | 0 | | met |
+| logic_setup_slack / logic_hold_slack (OpenROAD, slow and fast, 5 % derate) | at least 0 ns | 4.40 / 0.118 ns | | met |
+| logic_route (routing violations) | at most 0 | 0 | | met |
 
-All three planted faults (bias_startup_gate, opamp_tail_width, opamp_dac_crossed) were caught in the same runs. The short benches were also run at six crossings of process, supply, temperature and passives outside CI, with five rows missed there (doc/crossings.md, listed in signoff/pending). A whole `.ci/run` took 66 minutes (3965 s) on 8 cores, against the 30 minutes aimed at (doc/cpu_time.md).
+All four planted faults (bias_startup_gate, opamp_tail_width and cal_early_decision in misfit, opamp_dac_crossed in opamp) were caught in the same runs. The short benches were also run at six crossings of process, supply, temperature and passives outside CI, with five rows missed there (doc/crossings.md, listed in signoff/pending). A whole `.ci/run` took 66 minutes (3973 s) on 8 cores, against the 30 minutes aimed at (doc/cpu_time.md).
 
 ## 2. Use
 

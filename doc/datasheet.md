@@ -8,7 +8,7 @@ Two integrators are built around one two-stage Miller op-amp design (misfit_opam
 
     H(z) = C·G·z / ( D(B+F)·z² − (D(2B+F) − A·C)·z + D·B ),   H(1) = G/A.
 
-The capacitors are arrays of identical 150 fF cap_mim_m3_1 units, each its own instance. The unit counts are G = 7, A = 7, D = 32, C = 9, F = 9 and B = 16, which give f0 = 249.7 kHz and Q = 0.703 with v1 peaking at 1.03 times vout. The right plates switch on the early phases and the left plates on the delayed ones, so only the right-plate switches put charge into an integrator, and that charge does not depend on the signal.
+The capacitors are arrays of identical 150 fF cap_mim_m3_1 units, each its own instance. The unit counts are G = 7, A = 7, D = 32, C = 9, F = 9 and B = 16, which give f0 = 249.7 kHz and Q = 0.703 with v1 peaking at 1.03 times vout, computed from the ideal H(z) of these counts. The right plates switch on the early phases and the left plates on the delayed ones, so only the right-plate switches put charge into an integrator, and that charge does not depend on the signal.
 
 ```
  vcm 0.9 V ──(1 kΩ, off-chip)──┬── 5 pF MIM decoupling
@@ -77,7 +77,7 @@ While rst_n is low the filter runs with both trims at mid-code. On release cal r
 | 9 to 30 | 0 | 1 | op-amps open-loop, readouts enabled |
 | 31 | 0 | 0 | idle, the bit is taken from the synchroniser |
 
-A final azr interval of 9 cycles follows with cal already low, so the phases run while both integrators are still shorted and every capacitor resamples. done rises 209 cycles after release, and the whole filter on transistors counts 212 cycles from the release of rst_n to done (row cal_cycles). Only the residual of OA1 reaches the output at DC, as vout = (G/A)·vin + (1 + G/A)·Vos1, while the offset of OA2 only shifts v1.
+A final azr interval of 9 cycles follows with cal already low, so the phases run while both integrators are still shorted and every capacitor resamples. done rises 209 cycles after release, and the whole filter on transistors (extracted op-amps) counted 212 cycles from the release of rst_n to done in every sample of the CI run named in section 5 (row cal_cycles). Only the residual of OA1 reaches the output at DC, as vout = (G/A)·vin + (1 + G/A)·Vos1, while the offset of OA2 only shifts v1.
 
 ## 5. Electrical characteristics
 
@@ -182,7 +182,7 @@ misfit/model.py steps both integrators period by period. Each transfer aims at t
 
 ### 8.1 Op-amp
 
-The op-amp is a two-stage Miller design. Its devices are given in the following table, with sizes from ip/misfit_opamp.spice (W and L in µm).
+The op-amp is a two-stage Miller design. Its devices are given in the following table, with sizes from ip/misfit_opamp.spice (W and L in µm). The currents and resistance in the notes are the design values that the schematic's comments give at tt, not figures of a sign-off run.
 
 | Device | Role | W / L | Note |
 |---|---|---|---|
@@ -202,7 +202,7 @@ The nulling resistor Xz is an NMOS in triode whose gate sits one replica VGS abo
 
 ### 8.2 Trim DAC
 
-The trim DAC steers binary-weighted sinks built of 2 µm unit fingers between the two load branches, so the first stage's common-mode current never changes. Wide and narrow devices differ by up to 30 % in current per width, so every sink and the reference use the same finger. Code k gives an input-referred offset of (2k − 31)·LSB/2, and a half unit steered by cal re-centres the residual after the search to ±LSB/2. An LSB of 1.07 mV to 1.3 mV gives 15 codes of at least 16 mV above mid-code.
+The trim DAC steers binary-weighted sinks built of 2 µm unit fingers between the two load branches, so the first stage's common-mode current never changes. Wide and narrow devices differed by up to 30 % in current per width in a design run of the trim DAC on the schematic, so every sink and the reference use the same finger. Code k gives an input-referred offset of (2k − 31)·LSB/2, and a half unit steered by cal re-centres the residual after the search to ±LSB/2. An LSB of 1.07 mV to 1.3 mV gives 15 codes of at least 16 mV above mid-code.
 
 ### 8.3 Bias
 
@@ -234,10 +234,10 @@ The picture is made by `$PYTHON_EXE layout/plot.py build/layout/misfit_opamp.gds
 
 ## 10. Deviations from the specification's wording
 
-The specification asks for a two-stage Miller op-amp. The first stage carries NMOS cascodes (Xc1, Xc2) over the input pair, which that wording does not list. Without them the open-loop gain was 68.1 dB at fast_hot against 70 dB. Their gate sits one diode drop above the tail, so the input pair's drain follows the common mode, and the smallest VDS − VDSAT of the signal-path devices is held at 50 mV or more (row vds_margin).
+The specification asks for a two-stage Miller op-amp. The first stage carries NMOS cascodes (Xc1, Xc2) over the input pair, which that wording does not list. Without them the open-loop gain was 68.1 dB at fast_hot against 70 dB, in a design run of the first op-amp on the schematic (doc/failures.md, section 1). Their gate sits one diode drop above the tail, so the input pair's drain follows the common mode, and the smallest VDS − VDSAT of the signal-path devices is held at 50 mV or more (row vds_margin).
 
 ## 11. Accuracy of the figures
 
-The benches keep ngspice's default tolerance (reltol = 1e-3) to hold their CPU time. It allows about 0.9 mV of error on a node at 0.9 V, and a design run of the whole filter at rest read its output offset 0.8 mV higher at that tolerance than at reltol = 1e-4, at fast_hot with the first-cut switches. Offset figures therefore carry an error of that order. The model's agreement row compares the model with one transistor run at each corner and is no proof of the model elsewhere. The noise figure is an estimate, as section 5 says.
+The benches keep ngspice's default tolerance (reltol = 1e-3) to hold their CPU time. It allows about 0.9 mV of error on a node at 0.9 V, and a design run of the whole filter at rest, on the schematic, read its output offset 0.8 mV higher at that tolerance than at reltol = 1e-4, at fast_hot with the first-cut switches. Offset figures therefore carry an error of that order. The model's agreement row compares the model with one transistor run at each corner and is no proof of the model elsewhere. The noise figure is an estimate, as section 5 says.
 
 Some things were not run. No periodic noise analysis was made, and SNDR comes from the model alone, because a record long enough for it is far beyond a transistor run in CI. The model bench and the noise bench take no mismatch samples. Only the op-amp with its trim DAC is drawn, so the switches, capacitor arrays, bias, clock generator and readouts are schematics with estimated wire loads, and the routed calibration logic is not simulated with the analog blocks. The corner crossings of doc/crossings.md cover only the short benches, and they run outside CI.

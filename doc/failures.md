@@ -236,4 +236,15 @@ The slope is taken over 2 ns: 97 V/us to 116 V/us for OA2, 12.5 V/us to 53 V/us 
 **Output noise of 226 uVrms and model SNDR of 57.4 dB to 60.5 dB.**
 Seen at every corner in the noise bench and the model bench, against 150 uVrms and 60 dB (stretch rows).
 OA2's noise while it holds, integrated to 10 beta GBW at its output, is 173 uVrms to 233 uVrms, and the input pair's fingers lead its .noise contributions.
+At the other temperature end of each corner (design runs with `--at temp=125` on slow_cold and `--at temp=-40` on fast_hot) the noise is 279 uVrms and 211 uVrms, SNDR 58.2 dB and 60.5 dB, and model_gain 0.0018 dB and 0.0036 dB.
 Open, listed in signoff/pending.
+
+**Response sweep stopped at 1 MHz.**
+Seen at tt in `make response` on commit a1d2b29: "7 samples are too few for a sine fit".
+The sweep fitted one period of each tone plus two samples, which is 7 samples at 1 MHz and fewer above.
+Each tone is fitted over at least 25 samples.
+
+**Datasheet printed 59.965 dB as 60.0 dB.**
+Seen in the datasheet table generated from the CI run on 415d023, row sndr at tt, against its 60 dB limit.
+Three significant digits rounded a missed figure onto its limit.
+Four significant digits, and counts as integers (59.97 dB).

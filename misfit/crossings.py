@@ -14,14 +14,22 @@ from pathlib import Path
 BENCHES = ("opamp_loop", "opamp_step", "opamp_headroom", "trim_range", "bias_start", "bias_supply",
            "tgate_ron", "tgate_vg_ron", "clkgen", "opamp_compare")
 
-# Crossings: (name, process, vdd, temp, passives)
+# Crossings: (name, process, vdd, temp, resistor corner, capacitor corner). The
+# constant-gm bias sets the op-amps' gm by its poly resistor and their GBW by the
+# MIM Miller capacitor, so the two passives also run against each other.
 CROSSINGS = (
-    ("slow_hot",           "ss", 1.62, 125, "high"),
-    ("slow_cold_high_vdd", "ss", 1.98, -40, "high"),
-    ("fast_hot_low_vdd",   "ff", 1.62, 125, "low"),
-    ("fast_cold",          "ff", 1.98, -40, "low"),
-    ("slow_passives_low",  "ss", 1.62, -40, "low"),
-    ("fast_passives_high", "ff", 1.98, 125, "high"),
+    ("slow_hot",           "ss", 1.62, 125, "high", "high"),
+    ("slow_cold_high_vdd", "ss", 1.98, -40, "high", "high"),
+    ("fast_hot_low_vdd",   "ff", 1.62, 125, "low",  "low"),
+    ("fast_cold",          "ff", 1.98, -40, "low",  "low"),
+    ("slow_passives_low",  "ss", 1.62, -40, "low",  "low"),
+    ("fast_passives_high", "ff", 1.98, 125, "high", "high"),
+    ("slow_hot_res_high",  "ss", 1.62, 125, "high", "low"),
+    ("slow_hot_cap_high",  "ss", 1.62, 125, "low",  "high"),
+    ("slow_cold_cap_high", "ss", 1.62, -40, "low",  "high"),
+    ("fast_hot_res_high",  "ff", 1.98, 125, "high", "low"),
+    ("fast_hot_cap_high",  "ff", 1.98, 125, "low",  "high"),
+    ("fast_cold_res_high", "ff", 1.98, -40, "high", "low"),
 )
 
 # Keys that tie a row to the sign-off corners, samples or temperatures
@@ -38,6 +46,10 @@ def value(item):
     if isinstance(item, dict):
         return "{" + ", ".join(f"{key} = {value(element)}" for key, element in item.items()) + "}"
     return repr(item)
+
+
+def passives(res, cap):
+    return f"passives {res}" if res == cap else f"resistor {res}, capacitor {cap}"
 
 
 def table(name, entries):
@@ -78,9 +90,9 @@ def build(root):
         'no_liberty = "the corner crossings of the short benches"',
         "",
     ]
-    for name, process, vdd, temp, passives in CROSSINGS:
+    for name, process, vdd, temp, res, cap in CROSSINGS:
         lines += table("corner", {"name": name, "process": process, "vdd": vdd, "temp": temp,
-                                  "res": passives, "cap": passives, "params": {"vddd": vdd}})
+                                  "res": res, "cap": cap, "params": {"vddd": vdd}})
     library = {key: item for key, item in project["library"].items()}
     lines += ["[library]", *(f"{key} = {value(item)}" for key, item in library.items()), ""]
     for cell in project.get("cell", []):
@@ -108,8 +120,8 @@ def record(run, target, root):
         return 1
     commit = subprocess.run(["git", "-C", str(root), "describe", "--always", "--dirty"],
                             capture_output=True, text=True).stdout.strip() or "unknown"
-    corners = ", ".join(f"{name} ({process}, {vdd} V, {temp} C, passives {passives})"
-                        for name, process, vdd, temp, passives in CROSSINGS)
+    corners = ", ".join(f"{name} ({process}, {vdd} V, {temp} C, {passives(res, cap)})"
+                        for name, process, vdd, temp, res, cap in CROSSINGS)
     text = [
         "# Corner crossings",
         "",

@@ -292,9 +292,14 @@ def main(argv=None):
             print("Error: no clock threshold")
             return 1
         args.level = float(supply) / 2
+    return reported(lambda: {"tone": _tone, "offset": _offset, "powerup": _powerup}[args.bench](args), MeasureError)
+
+
+def reported(action, *errors):
+    """Exit status of action, with an expected error printed to both streams."""
     try:
-        {"tone": _tone, "offset": _offset, "powerup": _powerup}[args.bench](args)
-    except (MeasureError, OSError) as error:
+        action()
+    except (*errors, OSError) as error:
         print(f"Error: {error}", file=sys.stderr)
         print(f"Error: {error}")
         return 1

@@ -679,18 +679,16 @@ def main(argv=None):
     parser.add_argument("--table", default="doc/response.csv")
     parser.add_argument("--jobs", type=int, default=3)
     args = parser.parse_args(argv)
-    try:
-        if args.command == "bench":
-            bench(args)
-        else:
-            if not args.run:
-                raise ModelError("sweep needs --run")
-            sweep(args)
-    except (ModelError, measure.MeasureError, noise.NoiseError, OSError) as error:
-        print(f"Error: {error}", file=sys.stderr)
-        print(f"Error: {error}")
-        return 1
-    return 0
+    return measure.reported(lambda: run(args), ModelError, measure.MeasureError, noise.NoiseError)
+
+
+def run(args):
+    if args.command == "bench":
+        bench(args)
+    elif not args.run:
+        raise ModelError("sweep needs --run")
+    else:
+        sweep(args)
 
 
 if __name__ == "__main__":

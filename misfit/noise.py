@@ -596,13 +596,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m misfit.noise",
                                      description="Output noise estimate from .noise and kT/C, run under signoff.")
     parser.parse_args(argv)
-    try:
-        bench()
-    except (NoiseError, measure.MeasureError, OSError) as error:
-        print(f"Error: {error}", file=sys.stderr)
-        print(f"Error: {error}")
-        return 1
-    return 0
+    return measure.reported(bench, NoiseError, measure.MeasureError)
 
 
 if __name__ == "__main__":

@@ -43,18 +43,7 @@ module misfit_cal_tb;
   logic [4:0] trim1, trim2;
   logic       cal, azr, shorted, done;
 
-  misfit_cal dut (
-    .clk     (clk),
-    .rst_n   (rst_n),
-    .cmp1_n  (cmp1_n),
-    .cmp2_n  (cmp2_n),
-    .trim1   (trim1),
-    .trim2   (trim2),
-    .cal     (cal),
-    .azr     (azr),
-    .shorted (shorted),
-    .done    (done)
-  );
+  misfit_cal dut (.*);
 
   always #(PERIOD / 2) clk = ~clk;
 

@@ -248,3 +248,14 @@ Each tone is fitted over at least 25 samples.
 Seen in the datasheet table generated from the CI run on 415d023, row sndr at tt, against its 60 dB limit.
 Three significant digits rounded a missed figure onto its limit.
 Four significant digits, and counts as integers (59.97 dB).
+
+## 7. Continuous integration
+
+**CI ended in Error 1 after 5160 s.**
+Seen in the CI run on commit c000447: `make test` printed signoff/pending and stopped with Error 1, so one of the two sign-off runs ended in neither SIGNOFF PASS nor SIGNOFF OPEN. The part of the output that CI keeps does not name the failed check.
+The whole-filter benches cal, cal_powerup and filter_tone carried `minutes = 20`, a time-out below signoff's default of 30 minutes. In the CI run of the same commit on this machine (4190 s in all) their runs took up to 1016 s, 951 s and 541 s, and the failed run took 23 % longer, which puts the longest cal run near 1250 s, past its 1200 s. That time-out is taken for the cause, since nothing else in the run depends on the machine's speed.
+The three benches take signoff's default time-out of 30 minutes.
+
+**Cal runs not shortened by simulator options.**
+Seen on a copy of the cal run of tt, sample 2, from the CI run of commit c000447, run alone with `/usr/bin/time` and `rusage all`: 603 s of analysis for 85,693 time points, 22 % of them rejected, at 3.8 Newton iterations each.
+Most points fall within a few nanoseconds of the clock edges, where the kit cells of the clock generator switch, so the run's length is set by its 275 clock cycles (32 reset, 212 calibration and 30 filtering) on two extracted op-amps. An absolute current tolerance of 1e-10 A saved 5 %, a truncation-error factor of 14 saved nothing, and Gear integration was stopped at 27 us of the run when the default had reached 37 us, so the bench keeps the simulator's defaults with KLU.

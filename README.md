@@ -75,7 +75,7 @@ The verdicts were SIGNOFF PASS for opamp and SIGNOFF OPEN for misfit, whose miss
 | logic_setup_slack / logic_hold_slack (OpenROAD, slow and fast, 5 % derate) | at least 0 ns | 4.40 / 0.118 ns | | met |
 | logic_route (routing violations) | at most 0 | 0 | | met |
 
-All four planted faults (bias_startup_gate, opamp_tail_width and cal_early_decision in misfit, opamp_dac_crossed in opamp) were caught in the same runs. The short benches were also run at six crossings of process, supply, temperature and passives outside CI, with five rows missed there (doc/crossings.md, listed in signoff/pending). A whole `.ci/run` took 66 minutes (3973 s) on 8 cores, against the 30 minutes aimed at (doc/cpu_time.md).
+All four planted faults (bias_startup_gate, opamp_tail_width and cal_early_decision in misfit, opamp_dac_crossed in opamp) were caught in the same runs. The short benches were also run at twelve crossings of process, supply, temperature and passives outside CI, six of them with the resistor and the capacitor at opposite corners, with six rows missed there (doc/crossings.md, run on commit aef4af6, listed in signoff/pending). A whole `.ci/run` took 66 minutes (3973 s) on 8 cores, against the 30 minutes aimed at (doc/cpu_time.md).
 
 ## 2. Use
 
@@ -86,7 +86,7 @@ The commands below install the Python packages of requirements.txt and run on a 
 | `make demo` | runs the whole filter at tt with a 100 kHz tone, prints its gain error and power, and writes build/demo/filter_tone_tt.png |
 | `make test` | runs the pytest tests, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
 | `make layout` | draws the op-amp with its trim DAC into build/layout/ (KLayout's Python module, from `$PYTHON_EXE`) |
-| `make crossings` | runs the short benches at six crossings of process, supply, temperature and passives outside CI and writes doc/crossings.md |
+| `make crossings` | runs the short benches at twelve crossings of process, supply, temperature and passives outside CI and writes doc/crossings.md |
 | `make response` | runs the model bench and nine tones through the whole filter at tt, and writes doc/response.csv and doc/response.png |
 | `make datasheet RUN="..."` | writes the datasheet's characteristics table and offset plot from the last whole sign-off run in build/signoff |
 

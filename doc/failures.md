@@ -247,6 +247,20 @@ OA2's noise while it holds, integrated to 10 beta GBW at its output, is 173 uVrm
 At the other temperature end of each corner (design runs with `--at temp=125` on slow_cold and `--at temp=-40` on fast_hot) the noise is 279 uVrms and 211 uVrms, SNDR 58.2 dB and 60.5 dB, and model_gain 0.0018 dB and 0.0036 dB.
 Open, listed in signoff/pending.
 
+**Three attempts at the output noise.**
+Design runs of noise, opamp_loop and opamp_step (and the model bench for SNDR) at tt on the schematic, on copies of commit c000447 with the op-amp and the bias's trim outputs resized; none of these sizes is committed. The schematic reads 253 uVrms and 59.04 dB SNDR at tt before any change (226 uVrms and 59.97 dB with the extracted op-amps).
+The op-amp crosses over above its nulling zero, since gm1 (Rz - 1/gm6) is about 1.45, so its GBW goes as gm1 (Rz - 1/gm6) gm6 / CL and not as gm1 / Cc.
+
+| Attempt | Change | Noise (uVrms) | Least PM (deg) | GBW (MHz) | Op-amp supply (uA) |
+|---|---|---|---|---|---|
+| None | | 253.0 | 62.4 | 71.7 | 347 |
+| 1 | first stage, mirror and trim current 1.5x, Cc 2.25 pF | 266.2 | 28.5 | 114.2 | 393 |
+| 2 | the same 2x, Cc 3 pF, Rz from 3.09 kOhm to 1.97 kOhm | 209.6 | 65.5 | 74.7 | 439 |
+| 3 | attempt 2 with X6 twice as wide, a 3 um mirror and Cc 4 pF | 180.5 | 69.7 | 43.9 | 439 |
+
+Attempt 1 only widened the band that the noise is integrated over. Attempt 2 keeps the loop response and lowers the first stage's share as expected, and its SNDR in the model is 60.6 dB at tt, but its op-amp current is past the design review's budget of 350 uA (row opamp_supply) and it was not run at the other corners. Attempt 3 misses gbw and gbw_typical, and its open-loop gain at 125 C is 67.5 dB. In attempt 2 the second stage gives about 96 uVrms at OA2's output, led by its sink X7, and without any first-stage noise the total would still be about 144 uVrms, so 150 uVrms is out of reach by the first stage, and the second stage's own share falls only with lower GBW.
+Open, listed in signoff/pending with these figures.
+
 **Response sweep stopped at 1 MHz.**
 Seen at tt in `make response` on commit a1d2b29: "7 samples are too few for a sine fit".
 The sweep fitted one period of each tone plus two samples, which is 7 samples at 1 MHz and fewer above.

@@ -197,7 +197,12 @@ Xz at 14 fingers, 56.7 deg extracted. The lightly loaded configurations then los
 **Trim DNL of 0.54 LSB under mismatch.**
 Seen at slow_cold in trim_range with 8 mismatch samples (row trim_dnl_mismatch), sample 3, with unit fingers of 1/4 um, extracted trim DAC.
 The MSB step sums the errors of 31 units against 16, and 4 um2 units spread about 2 % in current.
-The units are 2/4 um, 0.45 LSB at worst over the 24 samples. The LSB itself still spreads over 1.3 mV at fast_hot in 4 of 24 samples (row trim_lsb_mismatch, listed in signoff/pending).
+The units are 2/4 um, 0.45 LSB at worst over the 24 samples. The LSB itself still spreads over 1.3 mV at fast_hot in 4 of 24 samples (row trim_lsb_mismatch, next note).
+
+**Trim LSB of up to 1.342 mV under mismatch.**
+Seen at fast_hot in trim_range with 8 mismatch samples (row trim_lsb_mismatch), sample 8, extracted op-amp and trim DAC, against 1.3 mV, in the CI runs up to commit c000447; 4 of 24 samples were over.
+Over the corners and samples the LSB ran from 1.144 mV to 1.342 mV, a spread of 17 % in a window of 21 % (1.07 mV to 1.3 mV), but its middle sat 5 % above the window's.
+R_T grows from 37 to 39 units of R_B's resistor, and the LSB runs from 1.084 mV to 1.275 mV over the 24 samples of the same seeds (design run `signoff sim signoff/misfit.toml trim_range --corner tt,slow_cold,fast_hot` on commit 08ec4e1 with R_T at 39 units).
 
 **GBW of 43.97 MHz at slow_cold.**
 Seen at slow_cold in opamp_loop, extracted op-amp, once the wider DAC units were drawn, against 44 MHz (44.37 MHz before).

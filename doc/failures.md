@@ -220,10 +220,10 @@ The settle case is the one above at a higher supply, and the switch's body at vd
 Open, each listed in signoff/pending.
 
 **Passives that move apart.**
-Seen in `make crossings` on commit aef4af6, extracted op-amp, which added six crossings with the resistor and the MIM capacitor at opposite corners (doc/crossings.md).
-The constant-gm bias sets every op-amp current by its poly resistor, so GBW goes as 1/(R_B Cc). At ss, 1.62 V, 125 C it reads 50.7 MHz with the resistor alone high, 53.1 MHz with the capacitor alone high and 42.3 MHz with both high, and the temperature adds only 4.6 % from -40 C to 125 C at slow_cold.
-A high resistor at ff, 1.98 V, 125 C cuts the op-amp's supply current from 489 uA to 338 uA. The current source that feeds the nulling device's gate (Xrg) falls 23 mV into triode, Rz gm6 rises from 3.6 to 4.2, and the azr configurations keep 48.2 deg of margin (phase_margin, 55 deg).
-A low resistor with a high capacitor at ss, 1.62 V, 125 C raises the supply current from 345 uA to 503 uA, and the first stage's output-side cascode Xc2 sits 29.5 mV into triode (vds_margin, 50 mV), with 69.1 dB of open-loop gain.
+Seen in `make crossings` on commit aef4af6, extracted op-amp, which added six crossings with the resistor and the MIM capacitor at opposite corners, and again on commit 683a69f with the figures below (doc/crossings.md).
+The constant-gm bias sets every op-amp current by its poly resistor, so GBW goes as 1/(R_B Cc). At ss, 1.62 V, 125 C it reads 50.7 MHz with the resistor alone high, 53.0 MHz with the capacitor alone high and 42.25 MHz with both high, and at slow_cold the temperature takes only 4.6 % from -40 C to 125 C.
+A high resistor at ff, 1.98 V, 125 C cuts the op-amp's supply current from 489 uA to 337 uA. The current source that feeds the nulling device's gate (Xrg) falls 23 mV into triode, Rz gm6 rises from 3.6 to 4.2, and the azr configurations xazr and xaz1p1 keep 47.9 deg and 48.3 deg of margin and OA1's hold 53.8 deg (phase_margin, 55 deg).
+A low resistor with a high capacitor at ss, 1.62 V, 125 C raises the supply current from 344 uA to 502 uA, and the first stage's output-side cascode Xc2 sits 29.5 mV into triode (vds_margin, 50 mV), with 69.1 dB of open-loop gain.
 At ff, 125 C the open-loop gain falls from 72.1 dB at 1.98 V to 68.4 dB at 1.62 V, because the short cascode Xc2 and the second stage X6 keep only 152 mV and 254 mV over VDSAT there, against 509 mV and 622 mV.
 The usual remedy in a switched-capacitor filter is a bias whose resistor is itself a switched capacitor, so that gm follows the clock and a MIM capacitor and GBW follows a ratio of capacitors. It was not tried, because it changes the bias and the drawn op-amp, so each case is left open and listed in signoff/pending.
 

@@ -281,7 +281,7 @@ Four significant digits, and counts as integers (59.97 dB).
 **CI ended in Error 1 after 5160 s.**
 Seen in the CI run on commit c000447: `make test` printed signoff/pending and stopped with Error 1, so one of the two sign-off runs ended in neither SIGNOFF PASS nor SIGNOFF OPEN. The part of the output that CI keeps does not name the failed check.
 The whole-filter benches cal, cal_powerup and filter_tone carried `minutes = 20`, a time-out below signoff's default of 30 minutes. In the CI run of the same commit on this machine (4944 s in all) their runs took up to 1016 s, 951 s and 541 s, and the longest cal run had taken 894 s in the run of commit 415d023, so the same runs vary by 14 % between two whole runs on one machine. A cal run past its 1200 s is taken for the cause, since every other figure was identical in three whole runs on this machine (commits 415d023, 769400e and c000447); the output that CI keeps can't confirm it.
-The three benches take signoff's default time-out of 30 minutes.
+The three benches take signoff's default time-out of 30 minutes. In the CI run of commit 1a9739a on this machine the longest cal run then took 1135 s.
 
 **Cal runs not shortened by simulator options.**
 Seen on a copy of the cal run of tt, sample 2, from the CI run of commit c000447, run alone with `/usr/bin/time` and `rusage all`: 603 s of analysis for 85,693 time points, 22 % of them rejected, at 3.8 Newton iterations each.
@@ -290,4 +290,4 @@ Most points fall within a few nanoseconds of the clock edges, where the kit cell
 **The power-up runs trailed the whole run.**
 Seen in the CI run of commit c000447 on this machine: the spec check took 4760 s, and its last 950 s held only the two cal_powerup runs, which began at 3806 s.
 signoff starts the runs in the order of the rows, and offset_powerup was the last row of the configuration.
-offset_powerup is the first row of the design review's rows, so its runs begin once the locked rows' runs have all started.
+offset_powerup is the first row of the design review's rows, so its runs begin once the locked rows' runs have all started. The spec check of commit 1a9739a took 4192 s.

@@ -75,7 +75,7 @@ The verdicts were SIGNOFF PASS for opamp and SIGNOFF OPEN for misfit, whose miss
 | logic_setup_slack / logic_hold_slack (OpenROAD, slow and fast, 5 % derate) | at least 0 ns | 4.40 / 0.118 ns | | met |
 | logic_route (routing violations) | at most 0 | 0 | | met |
 
-All four planted faults (bias_startup_gate, opamp_tail_width and cal_early_decision in misfit, opamp_dac_crossed in opamp) were caught in the same runs. The short benches were also run at twelve crossings of process, supply, temperature and passives outside CI, six of them with the resistor and the capacitor at opposite corners, with six rows missed there (doc/crossings.md, run on commit aef4af6, listed in signoff/pending). A whole `.ci/run` took 73 minutes (4368 s) on 8 cores, against the 30 minutes aimed at (doc/cpu_time.md).
+All four planted faults (bias_startup_gate, opamp_tail_width and cal_early_decision in misfit, opamp_dac_crossed in opamp) were caught in the same runs. The short benches were also run at twelve crossings of process, supply, temperature and passives outside CI, six of them with the resistor and the capacitor at opposite corners, with six rows missed there (doc/crossings.md, run on commit 683a69f, listed in signoff/pending). A whole `.ci/run` took 73 minutes (4368 s) on 8 cores, against the 30 minutes aimed at (doc/cpu_time.md).
 
 ## 2. Use
 

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_cal_logic.py    Tests of the calibration logic bench's log reader
+# test_cal_logic.py    Tests of the calibration logic bench and its log reader
 # ------------------------------------------------------------------------------
 import os
 import subprocess
@@ -9,6 +9,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 SUMMARY = ROOT / "benches" / "cal_logic" / "summary.awk"
+RESET_TEST = ROOT / "benches" / "cal_logic" / "misfit_cal_reset_tb.sv"
+CASES = ROOT / "tests" / "cases"
+MODELS = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
 
 BENCH_LOG = """\
 FAIL search_003 final_code trim1 01110 against ideal 12 for 5.100 mV at an LSB of 1.200 mV
@@ -90,6 +93,34 @@ def test_reset_log_with_unknowns_needs_fail_lines(tmp_path):
     assert result.stdout == ""
 
 
+# ---- Reset test on small netlists ----------------------------------------------
+
+def reset_test(tmp_path, netlist):
+    program = tmp_path / "reset.vvp"
+    subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", str(program),
+                    str(MODELS / "primitives.v"), str(MODELS / "sky130_fd_sc_hd.v"), str(netlist),
+                    str(RESET_TEST)], check=True)
+    log = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, check=True)
+    return read(tmp_path, log.stdout, "unknown_outputs", exact=False)
+
+
+def test_reset_test_passes_a_netlist_with_every_flop_reset(tmp_path):
+    result = reset_test(tmp_path, CASES / "cal_logic_reset_kept.v")
+    assert result.returncode == 0
+    assert result.stdout == "unknown_outputs = 0\n"
+
+
+def test_reset_test_counts_a_flop_outside_the_reset(tmp_path):
+    # done keeps its unknown power-up level through the 16 edges of reset, the
+    # release and the synchroniser's two rising edges, and loads at edge 23.
+    result = reset_test(tmp_path, CASES / "cal_logic_reset_dropped.v")
+    assert result.returncode == 0
+    assert result.stdout.splitlines() == [
+        "unknown_outputs = 23",
+        "FAIL reset_test done unknown at 23 edges from edge 1",
+    ]
+
+
 # ---- Command -------------------------------------------------------------------
 
 def test_run_needs_signoff_dir():
@@ -109,4 +140,27 @@ def test_run_fails_on_a_compile_error(tmp_path):
     result = subprocess.run(["sh", "benches/cal_logic/run.sh"], cwd=tmp_path, env=environment,
                             capture_output=True, text=True)
     assert result.returncode != 0
+    assert "=" not in result.stdout
+
+
+def test_run_needs_the_cell_models(tmp_path):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path / "work"), PDK_ROOT=str(tmp_path))
+    result = subprocess.run(["sh", "benches/cal_logic/run.sh"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "no cell model" in result.stderr
+    assert "=" not in result.stdout
+
+
+def test_run_fails_without_a_netlist(tmp_path):
+    # The stand-in flow's synthesis succeeds and writes nothing, so the gate-level
+    # reset test has no device. The RTL bench runs first, which takes about 10 s.
+    flow_home = tmp_path / "flow"
+    flow_home.mkdir()
+    (flow_home / "Makefile").write_text("synth:\n\ttrue\n")
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path / "work"), FLOW_HOME=str(flow_home))
+    result = subprocess.run(["sh", "benches/cal_logic/run.sh"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "no misfit_cal" in result.stderr
     assert "=" not in result.stdout

@@ -1,19 +1,22 @@
 // ------------------------------------------------------------------------------
-// misfit_cal_reset_tb.sv    Reset of misfit_cal from unknown inputs
+// misfit_cal_reset_tb.sv    Reset test of the synthesised misfit_cal netlist
 // ------------------------------------------------------------------------------
 `timescale 1ns/100ps
 
 module misfit_cal_reset_tb;
 
   // ---- Bench settings -----------------------------------------------------------
-  localparam real PERIOD          = 200.0;
-  localparam int  UNKNOWN_EDGES   = 6;
-  localparam int  RESET_EDGES     = 4;
-  localparam int  RUN_EDGES       = 2 * 300;
+  localparam real PERIOD      = 200.0;
+  localparam int  RESET_EDGES = 2 * 8;
+  localparam int  RUN_EDGES   = 2 * 300;
 
   // ---- Device -------------------------------------------------------------------
+  // The device is the gate-level netlist on the kit's cell models. rst_n is low from
+  // time zero and the comparator inputs are unknown until just before release, so a
+  // flop that the reset misses keeps the unknown level that its cell model starts in.
   logic       clk = 1'b0;
-  logic       rst_n, cmp1_n, cmp2_n;
+  logic       rst_n = 1'b0;
+  logic       cmp1_n, cmp2_n;
   logic       inputs_known = 1'b0;
   logic [4:0] trim1, trim2;
   logic       cal, azr, shorted, done;
@@ -28,8 +31,8 @@ module misfit_cal_reset_tb;
   assign cmp2_n = inputs_known ? 1'b1 : 1'bx;
 
   // ---- Unknown output bits at every edge ----------------------------------------
-  logic        counting = 1'b0;
-  int          edges, unknown_outputs;
+  int          edges = 0;
+  int          unknown_outputs = 0;
   int          unknown_edges [0:13];
   int          first_edge [0:13];
   logic [13:0] outputs;
@@ -45,27 +48,24 @@ module misfit_cal_reset_tb;
     else             output_name = $sformatf("trim1[%0d]", i - 9);
   endfunction
 
-  always @(posedge clk or negedge clk)
-    if (counting) begin
-      edges++;
-      for (int i = 0; i < 14; i++)
-        if ($isunknown(outputs[i])) begin
-          unknown_outputs++;
-          if (unknown_edges[i] == 0) first_edge[i] = edges;
-          unknown_edges[i]++;
-        end
-    end
+  // The first edge comes half a period after time zero, long after the reset has
+  // passed through the synchroniser's cells, so every edge counts.
+  always @(posedge clk or negedge clk) begin
+    edges++;
+    for (int i = 0; i < 14; i++)
+      if ($isunknown(outputs[i])) begin
+        unknown_outputs++;
+        if (unknown_edges[i] == 0) first_edge[i] = edges;
+        unknown_edges[i]++;
+      end
+  end
 
   // ---- Sequence -----------------------------------------------------------------
   initial begin
     for (int i = 0; i < 14; i++) unknown_edges[i] = 0;
-    rst_n = 1'bx;
-    repeat (UNKNOWN_EDGES) @(posedge clk);
+    repeat (RESET_EDGES) @(clk);
 
-    #30 rst_n = 1'b0;
-    counting = 1'b1;
-    repeat (RESET_EDGES) @(posedge clk);
-
+    @(posedge clk);
     #30 inputs_known = 1'b1;
     #40 rst_n = 1'b1;
 

@@ -36,6 +36,11 @@ module misfit_cal_tb;
   localparam int  DONE_CYCLE      = FINISH_FIRST + 9;
   localparam int  SYNC_LAG        = 3;
 
+  // The decision edge starts cycle 31 of the bit and takes the second synchroniser
+  // flop, which holds the comparator level at the end of cycle 28. A flip inside
+  // cycle 28 decides the bit, and one inside cycle 29 or 30 comes too late.
+  localparam int  COUNTED_LAST    = 28;
+
   // ---- Device and comparators ---------------------------------------------------
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -50,6 +55,12 @@ module misfit_cal_tb;
   real    offset1_mv, offset2_mv, lsb_mv;
   int     shorted_cycles;
   logic   unknown1, unknown2;
+
+  // Directed flip of one readout inside one bit
+  int     flip_which, flip_bit, flip_cycle;
+  real    flip_delay;
+  logic   flip_from, flip_to, flip_decides;
+  logic   flip_window, flipped;
 
   // A trim bit that is unknown is taken as 0 by the DAC, as silicon would resolve it.
   function automatic int code_of(input logic [4:0] trim);
@@ -81,10 +92,19 @@ module misfit_cal_tb;
   always @(posedge clk)
     shorted_cycles <= shorted === 1'b1 ? shorted_cycles + 1 : 0;
 
+  function automatic logic directed(input logic gate);
+    if (gate !== 1'b1) directed = 1'b1;
+    else               directed = flipped ? flip_to : flip_from;
+  endfunction
+
   always @(shorted, trim1, trim2, shorted_cycles, offset1_mv, offset2_mv, lsb_mv,
-           unknown1, unknown2) begin
-    cmp1_n = unknown1 ? 1'bx : readout(offset1_mv, trim1, shorted, shorted_cycles);
-    cmp2_n = unknown2 ? 1'bx : readout(offset2_mv, trim2, shorted, shorted_cycles);
+           unknown1, unknown2, flip_which, flip_window, flipped, flip_from, flip_to) begin
+    if (unknown1)                            cmp1_n = 1'bx;
+    else if (flip_window && flip_which == 1) cmp1_n = directed(shorted);
+    else                                     cmp1_n = readout(offset1_mv, trim1, shorted, shorted_cycles);
+    if (unknown2)                            cmp2_n = 1'bx;
+    else if (flip_window && flip_which == 2) cmp2_n = directed(shorted);
+    else                                     cmp2_n = readout(offset2_mv, trim2, shorted, shorted_cycles);
   end
 
   // ---- Failure record -----------------------------------------------------------
@@ -162,19 +182,21 @@ module misfit_cal_tb;
   endfunction
 
   task automatic clear_model;
-    cycle     = 0;
-    cal_edge  = -1;
-    cal_fall  = -1;
-    done_rise = -1;
-    expect1   = 5'b10000;
-    expect2   = 5'b10000;
-    unknown1  = 1'b0;
-    unknown2  = 1'b0;
+    cycle       = 0;
+    cal_edge    = -1;
+    cal_fall    = -1;
+    done_rise   = -1;
+    expect1     = 5'b10000;
+    expect2     = 5'b10000;
+    unknown1    = 1'b0;
+    unknown2    = 1'b0;
+    flip_window = 1'b0;
+    flipped     = 1'b0;
   endtask
 
   always @(negedge rst_n) clear_model();
 
-  // Cycle count, and the unknown comparator level over one bit
+  // Cycle count, the unknown comparator level over one bit, and the directed flip
   always @(posedge clk) begin
     if (rst_n !== 1'b1) begin
       cycle = 0;
@@ -185,6 +207,12 @@ module misfit_cal_tb;
                                        && cycle - cal_edge <  decision_cycle(unknown_bit);
         unknown2 <= unknown_which == 2 && cycle - cal_edge >= trial_cycle(unknown_bit)
                                        && cycle - cal_edge <  decision_cycle(unknown_bit);
+      end
+      if (cal_edge >= 0 && flip_bit >= 0) begin
+        flip_window <= cycle - cal_edge >= trial_cycle(flip_bit)
+                    && cycle - cal_edge <  decision_cycle(flip_bit);
+        if (cycle - cal_edge == trial_cycle(flip_bit) + flip_cycle)
+          flipped <= #(flip_delay) 1'b1;
       end
     end
   end
@@ -256,6 +284,8 @@ module misfit_cal_tb;
           if (k == decision_cycle(b)) begin
             expect1[b] = history1[cycle - SYNC_LAG];
             expect2[b] = history2[cycle - SYNC_LAG];
+            if (b == flip_bit && flip_which == 1) expect1[b] = flip_decides ? flip_to : flip_from;
+            if (b == flip_bit && flip_which == 2) expect2[b] = flip_decides ? flip_to : flip_from;
           end
         end
         if (trim1 !== expect1 || trim2 !== expect2)
@@ -330,6 +360,8 @@ module misfit_cal_tb;
     cases++;
     unknown_which = 0;
     unknown_bit   = -1;
+    flip_which    = 0;
+    flip_bit      = -1;
   endtask
 
   task automatic search(input string name, input real offset1, input real offset2, input real lsb);
@@ -344,12 +376,15 @@ module misfit_cal_tb;
 
   // ---- Cases --------------------------------------------------------------------
   initial begin
-    int stop;
+    int    stop;
+    string edge_name, place_name;
 
     void'($value$plusargs("seed=%d", seed));
     clear_model();
     unknown_which = 0;
     unknown_bit   = -1;
+    flip_which    = 0;
+    flip_bit      = -1;
     repeat (3) @(posedge clk);
 
     // codes at and beyond both ends
@@ -391,6 +426,31 @@ module misfit_cal_tb;
           release_reset();
           finish_search(which != 1, which != 2);
         end
+
+    // directed flips at the last counted cycle of a bit and the two after it
+    for (int which = 1; which <= 2; which++)
+      for (int b = 4; b >= 0; b--)
+        for (int c = COUNTED_LAST; c <= SHORT_LAST; c++)
+          for (int rising = 0; rising <= 1; rising++)
+            for (int late = 0; late <= 1; late++) begin
+              edge_name = "falling";
+              if (rising) edge_name = "rising";
+              place_name = "early";
+              if (late) place_name = "late";
+              start_case($sformatf("flip_cmp%0d_bit%0d_cycle%0d_%s_%s", which, b, c,
+                                   edge_name, place_name));
+              draw_offsets();
+              assert_reset("at reset");
+              flip_which   = which;
+              flip_bit     = b;
+              flip_cycle   = c;
+              flip_from    = !rising;
+              flip_to      = rising;
+              flip_delay   = late ? 0.95 * PERIOD : 0.05 * PERIOD;
+              flip_decides = c <= COUNTED_LAST;
+              release_reset();
+              finish_search(which != 1, which != 2);
+            end
 
     $display("summary cases = %0d failures = %0d", cases, failures);
     $finish(0);

@@ -3,22 +3,44 @@
 # ------------------------------------------------------------------------------
 """Cycle-by-cycle model of the F-type biquad with its op-amps' errors.
 
-Voltages are taken from vcm. Period n starts with p1, in which OA2 transfers and
-G samples vin[n], and ends with p2, in which OA1 transfers and the ADC samples
-vout[n]. Charge conservation on each virtual ground, with the op-amp's input at
-vg = Vos - vo/A0, gives the value that each transfer aims at:
+Voltages are taken from vcm, and k = 1/A0. Period n starts with p1, in which OA2
+transfers and G samples vin[n], and ends with p2, in which OA1 transfers while A
+and the ADC sample vout and C samples v1. x1 and x2 are the outputs that D and B
+hold, u1 is v1 as C sampled it and y is vout as A and the ADC sample it. Charge
+conservation on each virtual ground, with the op-amp's input at vg = Vos - k vo
+once it has settled, gives the value T that each transfer aims at:
 
-    OA2, p1:  (B+F)(1+1/A0) vout + C vout/A0 = B(1+1/A0) vout' + C v1' + (C+F) Vos2
-    OA1, p2:  D(1+1/A0) v1 + (G+A) v1/A0     = D(1+1/A0) v1' + G vin - A vout + (G+A) Vos1
+    OA2, p1:  [(B+F)(1+k) + C k] T2 = B(1+k) x2 + C u1 + (C+F) Vos2
+    OA1, p2:  [D(1+k) + (G+A) k] T1 = D(1+k) x1 + G vin - A y + (G+A) Vos1
 
-The output slews at SR until it is within SR*tau of that value, then settles
-with the time constant tau for what is left of the phase. kT/C of the switched
-capacitors and each op-amp's sampled noise are added as charge on the virtual
-grounds, and OA2's noise while it holds lands on the ADC's sample directly.
+After a lead-in delay the output slews at SR until it is within SR tau of T,
+then settles with the time constant tau for the rest of the phase, and ends at
+T + e. The charge on the virtual ground is fixed, so that node is then off by
+beta e:
+
+    (D+G+A) dvg1 = D e1            beta1 = D/(D+G+A)
+    (B+F+C) dvg2 = (B+F) e2        beta2 = (B+F)/(B+F+C)   (F feeds back in p1)
+
+and the integrating capacitor holds T + (1 - beta) e. G, A, C and F leave the
+virtual ground when the phase ends, and in hold the op-amp re-settles to the
+voltage of its capacitor. C samples v1 before that and carries all of e1:
+
+    x1 = T1 + (1 - beta1) e1 + n1        u1 = T1 + e1 + n1 + g1
+    x2 = T2 + (1 - beta2) e2 + n2        y  = x2 + h
+
+n1 and n2 are the noise left on D and B (kT/C of the switched capacitors and
+the op-amp's transfer noise across its capacitor). g1 is OA1's virtual-ground
+noise, which C samples with v1 and D never holds. h is OA2's noise while it
+holds, which the ADC and A sample at the same instant, so it reaches the output
+both directly and through integrator 1. Nothing samples OA1 while it holds.
+Parasitic capacitance on the virtual grounds is left out, which overstates the
+(1 - beta) part slightly.
 
 `python3 -m misfit.model bench` takes the parameters from short simulations of
 the blocks at the corner of the run and compares the model's 100 kHz gain with
-the whole filter on transistors.
+the whole filter on transistors. It also prints e of the settling row's 0.5 V
+step at the end of a transfer phase (settle_error_pct), worst over both
+integrators and both directions.
 """
 
 import argparse
@@ -36,6 +58,10 @@ from misfit import measure, noise
 
 BOLTZMANN = 1.380649e-23
 GROUPS = measure.GROUPS
+SOURCES = ("state1", "ground1", "state2", "hold")
+STEP = 0.5                  # output step of the settling row, V
+ACCURACY = 1e-3             # settling band of that row, of the step
+IMPULSE_LENGTH = 2000
 
 
 class ModelError(Exception):
@@ -49,9 +75,12 @@ class Opamp:
     gain: float = math.inf          # A0, V/V
     slew: float = math.inf          # V/s
     tau: float = 0.0                # s
+    delay: float = 0.0              # lead-in before the slew starts, s (negative for a slow tail)
     offset: float = 0.0             # residual input offset after trim, V
-    transfer_noise: float = 0.0     # sampled output noise of a transfer, Vrms
-    hold_noise: float = 0.0         # sampled output noise while it holds, Vrms
+    state_noise: float = 0.0        # transfer noise left on its capacitor, Vrms
+    ground_noise: float = 0.0       # transfer noise of its virtual ground, Vrms
+    correlation: float = 0.0        # of the two above
+    hold_noise: float = 0.0         # output noise while it holds, Vrms
 
 
 @dataclass
@@ -59,7 +88,7 @@ class Filter:
     units: dict
     unit_farad: float = 150e-15
     unit_sigma: float = 0.0         # relative mismatch of one unit capacitor
-    settle_time: float = 100e-9     # phase time left after non-overlap, s
+    settle_time: float = 100e-9     # length of a transfer phase, s
     temperature: float = 27.0       # C
     oa1: Opamp = field(default_factory=Opamp)
     oa2: Opamp = field(default_factory=Opamp)
@@ -78,6 +107,10 @@ def mismatched(model, rng):
     return replace(model, capacitors=capacitors)
 
 
+def without_offsets(model):
+    return replace(model, oa1=replace(model.oa1, offset=0.0), oa2=replace(model.oa2, offset=0.0))
+
+
 # ---- Settling ------------------------------------------------------------------
 
 def settle(start, target, slew, tau, time):
@@ -85,6 +118,8 @@ def settle(start, target, slew, tau, time):
     step = target - start
     if tau <= 0:
         return target
+    if time <= 0:
+        return start
     linear = slew * tau
     if abs(step) <= linear:
         return target - step * math.exp(-time / tau)
@@ -94,122 +129,185 @@ def settle(start, target, slew, tau, time):
     return target - math.copysign(linear, step) * math.exp(-(time - slewing) / tau)
 
 
+def settle_error(slew, tau, time, step=STEP):
+    """Part of a step that is still unsettled at the end of a phase of length time."""
+    return abs(settle(0.0, step, slew, tau, time) - step) / step
+
+
+def settle_time(slew, tau, step=STEP, accuracy=ACCURACY):
+    """Time that the slew and exponential of settle() take to come within accuracy of a step."""
+    linear = slew * tau
+    band = accuracy * step
+    if step <= linear:
+        return tau * math.log(1 / accuracy)
+    if linear <= band:
+        return (step - band) / slew
+    return (step - linear) / slew + tau * math.log(linear / band)
+
+
+def worst_settling(steps, phase):
+    """(name, unsettled part) of the worst of steps, a dict of name: (slew, tau, delay), at the end of a phase."""
+    if not steps:
+        raise ModelError("no settling step to judge")
+    errors = {name: settle_error(slew, tau, phase - delay) for name, (slew, tau, delay) in steps.items()}
+    name = max(errors, key=errors.get)
+    return name, errors[name]
+
+
 # ---- Charge equations ----------------------------------------------------------
 
-def oa2_target(caps, gain, vout, v1, offset):
+def oa2_target(caps, gain, x2, sampled, offset):
     b, c, f = caps["B"], caps["C"], caps["F"]
     k = 1.0 / gain
-    return (b * (1 + k) * vout + c * v1 + (c + f) * offset) / ((b + f) * (1 + k) + c * k)
+    return (b * (1 + k) * x2 + c * sampled + (c + f) * offset) / ((b + f) * (1 + k) + c * k)
 
 
-def oa1_target(caps, gain, v1, vin, vout, offset):
+def oa1_target(caps, gain, x1, vin, held, offset):
     g, a, d = caps["G"], caps["A"], caps["D"]
     k = 1.0 / gain
-    return (d * (1 + k) * v1 + g * vin - a * vout + (g + a) * offset) / (d * (1 + k) + (g + a) * k)
+    return (d * (1 + k) * x1 + g * vin - a * held + (g + a) * offset) / (d * (1 + k) + (g + a) * k)
 
+
+def feedback_factors(caps):
+    """beta of OA1's and of OA2's transfer from the capacitor groups."""
+    g, a, d, c, f, b = (caps[name] for name in GROUPS)
+    return d / (d + g + a), (b + f) / (b + f + c)
+
+
+def period(model, state, vin, rates, errors=(0.0, 0.0, 0.0, 0.0)):
+    """State (x1, x2, u1) after one clock period, and y, the output that the ADC samples in it.
+
+    rates holds the slew rates of OA1 and OA2, and errors one draw of each of SOURCES.
+    """
+    caps, oa1, oa2 = model.caps(), model.oa1, model.oa2
+    beta1, beta2 = feedback_factors(caps)
+    x1, x2, sampled = state
+    state1, ground1, state2, hold = errors
+
+    # p1, OA2 transfers
+    target = oa2_target(caps, oa2.gain, x2, sampled, oa2.offset)
+    error = settle(x2, target, rates[1], oa2.tau, model.settle_time - oa2.delay) - target
+    x2 = target + (1 - beta2) * error + state2
+    held = x2 + hold
+
+    # p2, OA1 transfers
+    target = oa1_target(caps, oa1.gain, x1, vin, held, oa1.offset)
+    error = settle(x1, target, rates[0], oa1.tau, model.settle_time - oa1.delay) - target
+    x1 = target + (1 - beta1) * error + state1
+    sampled = target + error + state1 + ground1
+    return (x1, x2, sampled), held
+
+
+def simulate(model, vin, rng=None, slew=True, errors=None):
+    """vout as the ADC samples it and x1 at the end of each period, for vin at the ends of p1.
+
+    With rng the noise is drawn, or errors gives arrays of some of SOURCES. With
+    slew=False the settling stays linear at any step.
+    """
+    vin = np.asarray(vin, float)
+    count = len(vin)
+    if errors is None:
+        errors = draw_noise(model, count, rng) if rng is not None else {}
+    unknown = set(errors) - set(SOURCES)
+    if unknown:
+        raise ModelError(f"no noise source {', '.join(sorted(unknown))}")
+    quiet = np.zeros(count)
+    columns = np.column_stack([np.asarray(errors.get(name, quiet), float) for name in SOURCES])
+    rates = (model.oa1.slew, model.oa2.slew) if slew else (math.inf, math.inf)
+    state = (0.0, 0.0, 0.0)
+    outputs, states = np.empty(count), np.empty(count)
+    for n in range(count):
+        state, outputs[n] = period(model, state, vin[n], rates, columns[n])
+        states[n] = state[0]
+    return outputs, states
+
+
+# ---- Noise ---------------------------------------------------------------------
 
 def ktc_variance(capacitance, temperature):
     """Variance in V^2 that a capacitor holds once its switch opens: kT/C, whatever the switch's resistance."""
     return BOLTZMANN * (temperature + 273.15) / capacitance
 
 
-def draw_noise(model, count, rng):
-    """Errors that each period adds: on v1 after OA1's transfer, on vout after OA2's, and on the ADC's sample.
+def ktc_sigmas(model):
+    """RMS error that the switched capacitors' kT/C leaves on D and on B each period.
 
-    Each switched capacitor samples and dumps once a period, so it leaves twice
-    kT/C of charge, 2kTC, on its virtual ground.
+    Each of G, A, C and F samples and dumps once a period, and each opening
+    leaves kT/C, so each leaves 2kTC of charge on its virtual ground.
     """
-    sigma1, sigma2 = _ktc_sigmas(model)
-    return {
-        "v1": rng.normal(0, sigma1, count) + rng.normal(0, model.oa1.transfer_noise, count),
-        "vout": rng.normal(0, sigma2, count) + rng.normal(0, model.oa2.transfer_noise, count),
-        "sample": rng.normal(0, model.oa2.hold_noise, count),
-    }
-
-
-def _ktc_sigmas(model):
     caps, unit = model.caps(), model.unit_farad
     first = math.sqrt(2 * ktc_variance((caps["G"] + caps["A"]) * unit, model.temperature)) * (caps["G"] + caps["A"]) / caps["D"]
     second = math.sqrt(2 * ktc_variance((caps["C"] + caps["F"]) * unit, model.temperature)) * (caps["C"] + caps["F"]) / (caps["B"] + caps["F"])
     return first, second
 
 
-def simulate(model, vin, rng=None, slew=True, errors=None):
-    """vout as the ADC samples it and v1 at the end of each period, for vin at the ends of p1.
-
-    With rng, kT/C and the op-amps' sampled noise are drawn (or given as errors, a
-    dict of draw_noise's arrays); with slew=False the settling stays linear at any step.
-    """
-    vin = np.asarray(vin, float)
-    count = len(vin)
-    if errors is None:
-        errors = draw_noise(model, count, rng) if rng is not None else {}
-    quiet = np.zeros(count)
-    error1, error2, held = (errors.get(name, quiet) for name in ("v1", "vout", "sample"))
-    caps, oa1, oa2 = model.caps(), model.oa1, model.oa2
-    rate1 = oa1.slew if slew else math.inf
-    rate2 = oa2.slew if slew else math.inf
-    v1 = vout = 0.0
-    outputs, states = np.empty(count), np.empty(count)
-    for n in range(count):
-        target = oa2_target(caps, oa2.gain, vout, v1, oa2.offset)
-        vout = settle(vout, target, rate2, oa2.tau, model.settle_time) + error2[n]
-        target = oa1_target(caps, oa1.gain, v1, vin[n], vout, oa1.offset)
-        v1 = settle(v1, target, rate1, oa1.tau, model.settle_time) + error1[n]
-        outputs[n] = vout + held[n]
-        states[n] = v1
-    return outputs, states
+def draw_noise(model, count, rng):
+    """One draw of each of SOURCES for each of count periods."""
+    ktc1, ktc2 = ktc_sigmas(model)
+    oa1, oa2 = model.oa1, model.oa2
+    shared, own = rng.normal(0.0, 1.0, count), rng.normal(0.0, 1.0, count)
+    rho = oa1.correlation
+    return {
+        "state1": rng.normal(0.0, ktc1, count) + oa1.state_noise * shared,
+        "ground1": oa1.ground_noise * (rho * shared + math.sqrt(1 - rho * rho) * own),
+        "state2": rng.normal(0.0, ktc2, count) + rng.normal(0.0, oa2.state_noise, count),
+        "hold": rng.normal(0.0, oa2.hold_noise, count),
+    }
 
 
-def noise_gains(model, count=4000):
-    """Sum of the squared impulse response to the output from an error on v1 and on vout."""
-    quiet = replace(model, oa1=replace(model.oa1, offset=0.0), oa2=replace(model.oa2, offset=0.0))
+def noise_responses(model, count=IMPULSE_LENGTH):
+    """Output, period by period, for a unit error from each of SOURCES in the first period."""
+    quiet = without_offsets(model)
     impulse = np.zeros(count)
     impulse[0] = 1.0
-    gains = []
-    for node in ("v1", "vout"):
-        outputs, _ = simulate(quiet, np.zeros(count), slew=False, errors={node: impulse})
-        gains.append(float(np.sum(outputs ** 2)))
-    return tuple(gains)
+    responses = {}
+    for name in SOURCES:
+        outputs, _ = simulate(quiet, np.zeros(count), slew=False, errors={name: impulse})
+        if np.max(np.abs(outputs[-count // 10:])) > 1e-9 * np.max(np.abs(outputs)):
+            raise ModelError(f"the response to {name} has not died away in {count} periods")
+        responses[name] = outputs
+    return responses
 
 
-def ktc_output_variance(model):
-    """Output variance in V^2 from the switched capacitors' kT/C alone."""
-    first, second = _ktc_sigmas(model)
-    gain1, gain2 = noise_gains(model)
-    return first ** 2 * gain1 + second ** 2 * gain2
+def noise_contributions(model):
+    """Output variance in V^2 of each contribution, named as the noise bench names them, and the total."""
+    h = noise_responses(model)
+    power = {name: float(np.sum(response ** 2)) for name, response in h.items()}
+    ktc1, ktc2 = ktc_sigmas(model)
+    oa1, oa2 = model.oa1, model.oa2
+    covariance = oa1.correlation * oa1.state_noise * oa1.ground_noise
+    result = {
+        "oa1_transfer": (oa1.state_noise ** 2 * power["state1"] + oa1.ground_noise ** 2 * power["ground1"]
+                         + 2 * covariance * float(np.sum(h["state1"] * h["ground1"]))),
+        "oa2_transfer": oa2.state_noise ** 2 * power["state2"],
+        "oa2_hold": oa2.hold_noise ** 2 * power["hold"],
+        "ktc": ktc1 ** 2 * power["state1"] + ktc2 ** 2 * power["state2"],
+    }
+    result["total"] = sum(result.values())
+    return result
 
 
 def output_noise(model):
     """Output noise in Vrms from kT/C and the op-amps' sampled noise."""
-    gain1, gain2 = noise_gains(model)
-    return math.sqrt(ktc_output_variance(model) + model.oa1.transfer_noise ** 2 * gain1
-                     + model.oa2.transfer_noise ** 2 * gain2 + model.oa2.hold_noise ** 2)
+    return math.sqrt(noise_contributions(model)["total"])
 
+
+# ---- Transfer function ---------------------------------------------------------
 
 def response(model, frequency, clock):
     """Complex response vout/vin of the linear model (no slew, no noise, no offset) at frequency."""
-    quiet = replace(model, oa1=replace(model.oa1, offset=0.0), oa2=replace(model.oa2, offset=0.0))
+    quiet = without_offsets(model)
 
-    def period(v1, vout, vin):
-        outputs, states = _one_period(quiet, v1, vout, vin)
-        return np.array([states, outputs])
+    def run(state, vin):
+        after, _ = period(quiet, state, vin, (math.inf, math.inf))
+        return np.array(after)
 
     # The period is linear: read its matrix from unit states
-    matrix = np.column_stack([period(1.0, 0.0, 0.0), period(0.0, 1.0, 0.0)])
-    drive = period(0.0, 0.0, 1.0)
-    z = np.exp(2j * math.pi * frequency / clock)
-    state = np.linalg.solve(np.eye(2) - matrix / z, drive)
+    matrix = np.column_stack([run(tuple(unit), 0.0) for unit in np.eye(3)])
+    drive = run((0.0, 0.0, 0.0), 1.0)
+    z = np.exp(2j * math.pi * np.asarray(frequency, float) / clock)
+    state = np.linalg.solve(np.eye(3) - matrix / z, drive)
     return complex(state[1])
-
-
-def _one_period(model, v1, vout, vin):
-    caps, oa1, oa2 = model.caps(), model.oa1, model.oa2
-    target = oa2_target(caps, oa2.gain, vout, v1, oa2.offset)
-    vout = settle(vout, target, math.inf, oa2.tau, model.settle_time)
-    target = oa1_target(caps, oa1.gain, v1, vin, vout, oa1.offset)
-    v1 = settle(v1, target, math.inf, oa1.tau, model.settle_time)
-    return vout, v1
 
 
 def dc_gain(model):
@@ -223,8 +321,8 @@ def dc_gain(model):
 
 
 def sndr(model, frequency, clock, amplitude, count=8192, warmup=256, seed=1):
-    """SNDR in dB of a coherent tone near frequency, over the whole band to clock/2."""
-    cycles = _coherent_cycles(frequency, clock, count)
+    """(SNDR in dB, tone frequency) of a coherent tone near frequency, over the whole band to clock/2."""
+    cycles = coherent_cycles(frequency, clock, count)
     n = np.arange(warmup + count)
     vin = amplitude * np.sin(2 * math.pi * cycles * n / count)
     outputs, _ = simulate(model, vin, np.random.default_rng(seed))
@@ -236,7 +334,14 @@ def sndr(model, frequency, clock, amplitude, count=8192, warmup=256, seed=1):
     return 10 * math.log10(signal / rest), cycles * clock / count
 
 
-def _coherent_cycles(frequency, clock, count):
+def noise_sndr(model, frequency, clock, amplitude):
+    """SNR in dB that output_noise alone allows a tone of amplitude at frequency."""
+    signal = (amplitude * abs(response(model, frequency, clock))) ** 2 / 2
+    return 10 * math.log10(signal / noise_contributions(model)["total"])
+
+
+def coherent_cycles(frequency, clock, count):
+    """Odd number of tone periods in count samples, prime to count, nearest frequency."""
     cycles = max(1, round(frequency / clock * count))
     if cycles % 2 == 0:
         cycles += 1
@@ -285,11 +390,16 @@ def read_figures(text, names, where):
 
 
 def step_figures(table, node, start, stop):
-    """(slew in V/s, settling time constant in s) of the step that starts at start.
+    """(slew in V/s, settling time constant in s, lead-in delay in s) of the step that starts at start.
 
     tau is read between the last times that the error leaves 1 % and 0.1 % of the
     step, the tail that sets the error at the end of a phase. Taking the last
     crossing of each band keeps ringing about the final value out of the fit.
+    The delay is the time by which the transistors reach the 1 % band later than
+    settle() does with that slew and tau, so the model's tail runs through the
+    transistors' own. It stands for the input network and the kick on vcm, which
+    the single-pole model lacks, and is negative where a slow tail follows a
+    faster start.
     """
     time, value = table["time"], table[node]
     inside = (time >= start) & (time <= stop)
@@ -300,65 +410,27 @@ def step_figures(table, node, start, stop):
     step = final - value[0]
     if abs(step) < 0.05:
         raise ModelError(f"{node}: the step is {step * 1e3:.3g} mV, so there is nothing to time")
+
     # Slope over 2 ns, so that the feedthrough spike of the step's edge is not read as slew
     grid = np.arange(time[0], time[-1], 0.25e-9)
     level = np.interp(grid, time, value)
-    slope = np.abs(level[8:] - level[:-8]) / 2e-9
+    slew = float(np.max(np.abs(level[8:] - level[:-8])) / 2e-9)
+
     error = np.abs(value - final) / abs(step)
     marks = []
-    for level in (0.01, 0.001):
-        outside = np.nonzero(error > level)[0]
+    for band in (0.01, 0.001):
+        outside = np.nonzero(error > band)[0]
         if not len(outside) or outside[-1] + 1 >= len(time):
-            raise ModelError(f"{node}: the step never settles to {level:.0%}")
+            raise ModelError(f"{node}: the step never settles to {band:.1%}")
         marks.append(time[outside[-1] + 1])
     if marks[1] <= marks[0]:
         raise ModelError(f"{node}: the settling tail is not monotonic")
     # The last fifth of the window must hold within 0.1 %, so a ramp is never read as settled
     if marks[1] > start + 0.8 * (stop - start):
         raise ModelError(f"{node}: the step is still moving at the end of its window")
-    return float(slope.max()), (marks[1] - marks[0]) / math.log(10)
-
-
-def kit_capacitor(header_text):
-    """(capacitance per um2 in F, edge growth in um, mismatch coefficient in um) of cap_mim_m3_1.
-
-    They are read from the kit files that the header includes, at the header's corner.
-    """
-    params = {}
-    for line in header_text.splitlines():
-        match = re.match(r"(?i)^\s*\.param\s+(\w+)\s*=\s*(\S+)", line)
-        if match:
-            params[match[1].lower()] = match[2]
-    factor = float(params.get("corner_factor", "1"))
-    figures = {}
-    for name in re.findall(r"(?im)^\s*\.include\s+(\S+)", header_text):
-        path = Path(name)
-        if not path.is_file():
-            continue
-        text = path.read_text(errors="replace")
-        for key in ("sw_cap_mim_ca", "sw_cap_mim_dw"):
-            found = re.search(rf"(?im)^\.param\s+{key}\s*=\s*\{{([-0-9.e+]+)\+corner_factor\*([-0-9.e+]+)\}}", text)
-            if found:
-                figures[key] = float(found[1]) + factor * float(found[2])
-        found = re.search(r"(?im)sw_mm_cmim\s*=\s*([-0-9.e+]+)", text)
-        if found:
-            figures["sw_mm_cmim"] = float(found[1])
-    missing = {"sw_cap_mim_ca", "sw_cap_mim_dw", "sw_mm_cmim"} - set(figures)
-    if missing:
-        raise ModelError(f"the header's kit files give no {', '.join(sorted(missing))}")
-    return figures["sw_cap_mim_ca"], figures["sw_cap_mim_dw"] * 1e6, figures["sw_mm_cmim"]
-
-
-def unit_size(netlist_text):
-    """(w, l) in um of misfit_biquad's capacitor units, which must all be alike."""
-    body = re.search(r"(?ims)^\.subckt\s+misfit_biquad\b(.*?)^\.ends", netlist_text)
-    if not body:
-        raise ModelError("the netlist holds no .subckt misfit_biquad")
-    sizes = set(re.findall(r"(?im)^xc[a-z]\d+\s.*\bsky130_fd_pr__cap_mim_m3_1\s+w=([0-9.]+)\s+l=([0-9.]+)", body[1]))
-    if len(sizes) != 1:
-        raise ModelError(f"misfit_biquad's capacitor units are not of one size: {sorted(sizes)}")
-    w, l = sizes.pop()
-    return float(w), float(l)
+    tau = (marks[1] - marks[0]) / math.log(10)
+    delay = marks[0] - start - settle_time(slew, tau, abs(step), 0.01)
+    return slew, tau, float(delay)
 
 
 # ---- Block simulations ---------------------------------------------------------
@@ -439,6 +511,7 @@ def run_deck(directory, name, text):
     return output
 
 
+
 OTHER_LOOPS = r"^x(oa1h|oa2h|azr|az1p1|az1p2|az2p1|az2p2)\s.*$"
 
 STEP_CONTROL = """
@@ -450,6 +523,10 @@ set wr_vecnames
 wrdata step.txt v(v11t) v(vo2t)
 .endc
 """
+
+# The two output steps of each transfer in the step deck, each with 195 ns to settle
+STEP_WINDOWS = ((401e-9, 595e-9), (601e-9, 795e-9))
+STEP_NODES = {"oa1": "v11t", "oa2": "vo2t"}
 
 
 def block_runs(root, directory, header, netlist):
@@ -464,13 +541,12 @@ def block_runs(root, directory, header, netlist):
         (r"^set amp  = \(.*\)$", "set amp  = ( 1 2 )")])
     figures.update(read_figures(run_deck(directory, "loop", text), ["a0_db", "gbw_mhz"], "loop"))
 
-    # Steps of both transfers
+    # Steps of both transfers, falling and rising
     text = bench_deck(root, "opamp_step.sp", header, netlist, netlist_text,
                       edits=[(r"^xoa[12]h\s.*$", "* left out")], control=STEP_CONTROL)
     run_deck(directory, "step", text)
-    table = measure.read_table(directory / "step.txt", ["v11t", "vo2t"])
-    figures["slew1"], figures["tau1"] = step_figures(table, "v11t", 401e-9, 595e-9)
-    figures["slew2"], figures["tau2"] = step_figures(table, "vo2t", 401e-9, 595e-9)
+    table = measure.read_table(directory / "step.txt", list(STEP_NODES.values()))
+    figures["steps"] = transfer_steps(table)
 
     # Trim LSB
     text = bench_deck(root, "trim_range.sp", header, netlist, netlist_text)
@@ -484,37 +560,66 @@ def block_runs(root, directory, header, netlist):
     return figures, netlist_text
 
 
+def transfer_steps(table):
+    """{"oa1_fall": (slew, tau, delay), ...} of every step of both transfers in the step deck's record."""
+    steps = {}
+    for name, node in STEP_NODES.items():
+        for start, stop in STEP_WINDOWS:
+            level = np.interp([start, stop], table["time"], table[node])
+            key = f"{name}_{'rise' if level[1] > level[0] else 'fall'}"
+            if key in steps:
+                raise ModelError(f"{node}: two steps in the same direction, where one of each was planned")
+            steps[key] = step_figures(table, node, start, stop)
+    return steps
+
+
+def slowest(steps, name, phase):
+    """(slew, tau, delay) of the step of one op-amp that is furthest from settled at the end of a phase."""
+    own = {key: value for key, value in steps.items() if key.startswith(f"{name}_")}
+    if not own:
+        raise ModelError(f"no step of {name}")
+    return own[worst_settling(own, phase)[0]]
+
+
 # ---- Bench ---------------------------------------------------------------------
 
+# The gain is fitted over one tone period after 20 periods of start-up, which the
+# model, started from rest on the same input samples, shares with the transistors
 CLOCK = 5e6
 TONE = 100e3
 AMPLITUDE = 0.3
-SKIP = 25
+SKIP = 20
 CYCLES = 50
-FILTER_STOP = 15.55e-6
+FILTER_STOP = 14.55e-6
 DECISION = 0.2e-3
 
 
 def filter_record(directory, level):
-    """(transistor gain in dB, vin at the ends of p1, their times, ADC instants, settle time)."""
+    """(transistor gain in dB, vin at the ends of p1, their times, ADC instants, phase time)."""
     table = measure.read_table(directory / "tone.txt", measure.TONE_COLUMNS)
     gain = measure.tone_gain(table, TONE, CLOCK, CYCLES, SKIP, level)
     count = SKIP + CYCLES
     inputs = measure.clock_instants(table, "p1", level, count)
     sampling, _ = measure.adc_instants(table, count, 0, level)
     vin = measure.sample(table["time"], table["vin"] - table["vcm"], inputs)
-    # Phase time: the shorter high time of p1 and p2 over the window
+    return gain, vin, inputs, sampling, phase_time(table, level)
+
+
+def phase_time(table, level):
+    """The shortest high time of p1 and p2 over the record."""
     widths = []
     for clock in ("p1", "p2"):
-        rises = _rising_edges(table["time"], table[clock], level)
+        rises = rising_edges(table["time"], table[clock], level)
         falls = measure.falling_edges(table["time"], table[clock], level)
         falls = falls[falls > rises[0]]
         pairs = min(len(rises), len(falls))
+        if pairs == 0:
+            raise ModelError(f"{clock} never falls after it rises")
         widths.append(np.min(falls[:pairs] - rises[:pairs]))
-    return gain, vin, inputs, sampling, float(min(widths))
+    return float(min(widths))
 
 
-def _rising_edges(time, signal, level):
+def rising_edges(time, signal, level):
     above = signal > level
     index = np.nonzero(~above[:-1] & above[1:])[0]
     if not len(index):
@@ -523,15 +628,26 @@ def _rising_edges(time, signal, level):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def build_model(figures, units, unit_farad, unit_sigma, settle_time, temperature, sampled=None):
-    """The model of one corner. Each op-amp keeps the largest residual that the search leaves."""
+def build_model(figures, units, unit_farad, unit_sigma, settle_time, temperature, variances=None):
+    """The model of one corner. Each op-amp keeps the largest residual that the search leaves.
+
+    variances is the noise bench's phase_noise() result, or None for a quiet model.
+    """
     gain = 10 ** (figures["a0_db"] / 20)
-    sampled = sampled or {}
     residual = figures["lsb_mv"] * 1e-3 / 2 + DECISION if "lsb_mv" in figures else 0.0
-    oa1 = Opamp(gain=gain, slew=figures["slew1"], tau=figures["tau1"], offset=residual,
-                transfer_noise=sampled.get("oa1_transfer", 0.0))
-    oa2 = Opamp(gain=gain, slew=figures["slew2"], tau=figures["tau2"], offset=residual,
-                transfer_noise=sampled.get("oa2_transfer", 0.0), hold_noise=sampled.get("oa2_hold", 0.0))
+    oa1 = Opamp(gain=gain, slew=figures["slew1"], tau=figures["tau1"], delay=figures["delay1"], offset=residual)
+    oa2 = Opamp(gain=gain, slew=figures["slew2"], tau=figures["tau2"], delay=figures["delay2"], offset=residual)
+    if variances is not None:
+        try:
+            state, ground, covariance = noise.transfer_parts(variances["oa1_transfer"])
+            second, _, _ = noise.transfer_parts(variances["oa2_transfer"])
+            hold = variances["oa2_hold"]["variance"]
+        except (KeyError, TypeError) as error:
+            raise ModelError(f"the noise runs gave no usable variance: {error}") from None
+        correlation = covariance / math.sqrt(state * ground) if state * ground > 0 else 0.0
+        oa1 = replace(oa1, state_noise=math.sqrt(state), ground_noise=math.sqrt(ground),
+                      correlation=min(1.0, max(-1.0, correlation)))
+        oa2 = replace(oa2, state_noise=math.sqrt(second), hold_noise=math.sqrt(hold))
     return Filter(units=units, unit_farad=unit_farad, unit_sigma=unit_sigma, settle_time=settle_time,
                   temperature=temperature, oa1=oa1, oa2=oa2)
 
@@ -551,34 +667,48 @@ def bench(args):
     level = float(_environment("SIGNOFF_VDD")) / 2
 
     figures, netlist_text = block_runs(root, directory, header, netlist)
-    deck_text = (directory / "filter.sp").read_text()
-    units = measure.capacitor_units(netlist_text + "\n" + _parents(deck_text))
-    width, length = unit_size(netlist_text + "\n" + _parents(deck_text))
-    area_farad, growth, mismatch = kit_capacitor(Path(header).read_text(errors="replace"))
-    width, length = width + growth, length + growth
-    unit_farad = area_farad * width * length
-    unit_sigma = mismatch / math.sqrt(width * length)
+    schematic = netlist_text + "\n" + _parents((directory / "filter.sp").read_text())
+    units = measure.capacitor_units(schematic)
+    unit_farad, unit_sigma = noise.unit_capacitor(Path(header).read_text(errors="replace"), schematic)
+    variances = noise.phase_noise(directory, header, netlist, root, temperature)
 
     transistors, vin, inputs, sampling, phase = filter_record(directory, level)
-    model = build_model(figures, units, unit_farad, unit_sigma, phase, temperature, sampled=_noise(root, directory, header, netlist))
+    for amp in (1, 2):
+        figures[f"slew{amp}"], figures[f"tau{amp}"], figures[f"delay{amp}"] = slowest(figures["steps"], f"oa{amp}", phase)
+    model = build_model(figures, units, unit_farad, unit_sigma, phase, temperature, variances)
     modelled = tone_gain(model, vin, SKIP, CYCLES, TONE, inputs, sampling)
     ideal = 20 * math.log10(measure.biquad_response(units, TONE, CLOCK))
     ratio, tone = sndr(model, TONE, CLOCK, AMPLITUDE)
+    worst, unsettled = worst_settling(figures["steps"], phase)
+    estimate = noise.output_noise(units, variances, temperature, unit_farad)["total"]
 
     spread = [20 * math.log10(abs(response(mismatched(model, np.random.default_rng(seed)), TONE, CLOCK)))
               for seed in range(1, 201)]
+    settled = max(delay + settle_time(slew, tau) for slew, tau, delay in figures["steps"].values())
+
+    # Figures
     print(f"a0_db = {figures['a0_db']:.3f}")
     print(f"gbw_mhz = {figures['gbw_mhz']:.3f}")
-    print(f"slew1_v_per_us = {figures['slew1'] * 1e-6:.2f}")
-    print(f"slew2_v_per_us = {figures['slew2'] * 1e-6:.2f}")
-    print(f"tau1_ns = {figures['tau1'] * 1e9:.3f}")
-    print(f"tau2_ns = {figures['tau2'] * 1e9:.3f}")
+    for name, (slew, tau, delay) in sorted(figures["steps"].items()):
+        print(f"slew_{name}_v_per_us = {slew * 1e-6:.2f}")
+        print(f"tau_{name}_ns = {tau * 1e9:.3f}")
+        print(f"delay_{name}_ns = {delay * 1e9:.2f}")
+    for amp in (1, 2):
+        print(f"slew{amp}_v_per_us = {figures[f'slew{amp}'] * 1e-6:.2f}")
+        print(f"tau{amp}_ns = {figures[f'tau{amp}'] * 1e9:.3f}")
+        print(f"delay{amp}_ns = {figures[f'delay{amp}'] * 1e9:.2f}")
     print(f"lsb_mv = {figures['lsb_mv']:.4f}")
     print(f"phase_ns = {phase * 1e9:.2f}")
     print(f"unit_ff = {unit_farad * 1e15:.2f}")
     print(f"unit_sigma_pct = {unit_sigma * 100:.4f}")
-    for name in ("oa1_transfer", "oa2_transfer", "oa2_hold"):
-        print(f"{name}_noise_uvrms = {getattr(model.oa1 if name.startswith('oa1') else model.oa2, name.split('_')[1] + '_noise') * 1e6:.3f}")
+    print(f"settle_model_ns = {settled * 1e9:.2f}")
+    print(f"Settling: the worst step at the end of a {phase * 1e9:.1f} ns phase is {worst}")
+    print(f"settle_error_pct = {unsettled * 100:.4g}")
+    print(f"oa1_state_noise_uvrms = {model.oa1.state_noise * 1e6:.3f}")
+    print(f"oa1_ground_noise_uvrms = {model.oa1.ground_noise * 1e6:.3f}")
+    print(f"oa1_noise_correlation = {model.oa1.correlation:.4f}")
+    print(f"oa2_state_noise_uvrms = {model.oa2.state_noise * 1e6:.3f}")
+    print(f"oa2_hold_noise_uvrms = {model.oa2.hold_noise * 1e6:.3f}")
     print(f"transistor_gain_db = {transistors:.5f}")
     print(f"model_gain_db = {modelled:.5f}")
     print(f"ideal_gain_db = {ideal:.5f}")
@@ -586,7 +716,9 @@ def bench(args):
     print(f"gain_mismatch_sigma_db = {np.std(spread):.5f}")
     print(f"offset_bound_mv = {offset_bound(model, figures['lsb_mv'] * 1e-3, DECISION) * 1e3:.3f}")
     print(f"out_noise_model_uvrms = {output_noise(model) * 1e6:.2f}")
+    print(f"out_noise_estimate_uvrms = {math.sqrt(estimate) * 1e6:.2f}")
     print(f"sndr_tone_khz = {tone * 1e-3:.3f}")
+    print(f"sndr_noise_db = {noise_sndr(model, tone, CLOCK, AMPLITUDE):.3f}")
     print(f"sndr_db = {ratio:.3f}")
 
 
@@ -620,11 +752,13 @@ def sweep(args):
     run = Path(args.run).resolve()
     header, netlist = run / "header.spice", run / "cells.spice"
     log = (run / "command.log").read_text(errors="replace")
-    printed = read_figures(log, ["a0_db", "slew1_v_per_us", "slew2_v_per_us", "tau1_ns", "tau2_ns", "phase_ns",
-                                 "unit_ff"], "command.log")
-    figures = {"a0_db": printed["a0_db"], "slew1": printed["slew1_v_per_us"] * 1e6,
-               "slew2": printed["slew2_v_per_us"] * 1e6, "tau1": printed["tau1_ns"] * 1e-9,
-               "tau2": printed["tau2_ns"] * 1e-9}
+    printed = read_figures(log, ["a0_db", "slew1_v_per_us", "slew2_v_per_us", "tau1_ns", "tau2_ns", "delay1_ns",
+                                 "delay2_ns", "phase_ns", "unit_ff"], "command.log")
+    figures = {"a0_db": printed["a0_db"]}
+    for amp in (1, 2):
+        figures[f"slew{amp}"] = printed[f"slew{amp}_v_per_us"] * 1e6
+        figures[f"tau{amp}"] = printed[f"tau{amp}_ns"] * 1e-9
+        figures[f"delay{amp}"] = printed[f"delay{amp}_ns"] * 1e-9
     netlist_text = netlist.read_text(errors="replace")
     units = measure.capacitor_units(netlist_text + "\n" + _parents((run / "filter.sp").read_text()))
     temperature = float(re.search(r"(?im)^\.temp\s+(\S+)", header.read_text())[1])
@@ -653,21 +787,6 @@ def _parents(deck_text):
         if path.suffix == ".spice" and path.is_file():
             texts.append(path.read_text(errors="replace"))
     return "\n".join(texts)
-
-
-def _noise(root, directory, header, netlist):
-    """Each op-amp's sampled noise from the noise bench's own .noise runs.
-
-    A transfer leaves on its integrating capacitor the variance "state", and OA2's
-    whole output variance while it holds reaches the ADC's sample.
-    """
-    variances = noise.phase_noise(directory, header, netlist, root)
-    try:
-        return {"oa1_transfer": math.sqrt(variances["oa1_transfer"]["state"]),
-                "oa2_transfer": math.sqrt(variances["oa2_transfer"]["state"]),
-                "oa2_hold": math.sqrt(variances["oa2_hold"]["variance"])}
-    except (KeyError, TypeError, ValueError) as error:
-        raise ModelError(f"the noise runs gave no usable variance: {error}") from None
 
 
 def main(argv=None):

@@ -264,6 +264,57 @@ set num_threads=1
 """
 
 
+# ---- Unit capacitor ----------------------------------------------------------------
+
+def kit_capacitor(header_text):
+    """(capacitance per um2 in F, edge growth in um, mismatch coefficient in um) of cap_mim_m3_1.
+
+    They are read from the kit files that the header includes, at the header's corner.
+    """
+    params = {}
+    for line in header_text.splitlines():
+        match = re.match(r"(?i)^\s*\.param\s+(\w+)\s*=\s*(\S+)", line)
+        if match:
+            params[match[1].lower()] = match[2]
+    factor = float(params.get("corner_factor", "1"))
+    figures = {}
+    for name in re.findall(r"(?im)^\s*\.include\s+(\S+)", header_text):
+        path = Path(name)
+        if not path.is_file():
+            continue
+        text = path.read_text(errors="replace")
+        for key in ("sw_cap_mim_ca", "sw_cap_mim_dw"):
+            found = re.search(rf"(?im)^\.param\s+{key}\s*=\s*\{{([-0-9.e+]+)\+corner_factor\*([-0-9.e+]+)\}}", text)
+            if found:
+                figures[key] = float(found[1]) + factor * float(found[2])
+        found = re.search(r"(?im)sw_mm_cmim\s*=\s*([-0-9.e+]+)", text)
+        if found:
+            figures["sw_mm_cmim"] = float(found[1])
+    missing = {"sw_cap_mim_ca", "sw_cap_mim_dw", "sw_mm_cmim"} - set(figures)
+    if missing:
+        raise NoiseError(f"the header's kit files give no {', '.join(sorted(missing))}")
+    return figures["sw_cap_mim_ca"], figures["sw_cap_mim_dw"] * 1e6, figures["sw_mm_cmim"]
+
+
+def unit_size(netlist_text):
+    """(w, l) in um of misfit_biquad's capacitor units, which must all be alike."""
+    body = re.search(r"(?ims)^\.subckt\s+misfit_biquad\b(.*?)^\.ends", netlist_text)
+    if not body:
+        raise NoiseError("the netlist holds no .subckt misfit_biquad")
+    sizes = set(re.findall(r"(?im)^xc[a-z]\d+\s.*\bsky130_fd_pr__cap_mim_m3_1\s+w=([0-9.]+)\s+l=([0-9.]+)", body[1]))
+    if len(sizes) != 1:
+        raise NoiseError(f"misfit_biquad's capacitor units are not of one size: {sorted(sizes)}")
+    w, l = sizes.pop()
+    return float(w), float(l)
+
+
+def unit_capacitor(header_text, netlist_text):
+    """(capacitance in F, relative mismatch sigma) of one unit of misfit_biquad at the header's corner."""
+    area, growth, mismatch = kit_capacitor(header_text)
+    width, length = (size + growth for size in unit_size(netlist_text))
+    return area * width * length, mismatch / math.sqrt(width * length)
+
+
 # ---- Integration ---------------------------------------------------------------
 
 def integrate(frequency, density, low=None, high=None):
@@ -466,8 +517,13 @@ def phase_noise(workdir, header, netlist, root, temperature=None):
 
     ohm = figure(logs["p1"], "rpoly_ohm")
     density = figure(logs["p1"], "rpoly_density")
-    result["poly"] = {"ohm": ohm, "ratio": density ** 2 / (4 * BOLTZMANN * (temperature + 273.15) * ohm)}
+    result["poly"] = {"ohm": ohm, "ratio": thermal_ratio(density, ohm, temperature)}
     return result
+
+
+def thermal_ratio(density, ohm, temperature):
+    """Noise power of a resistor over 4kTR, for its density in V/sqrt(Hz)."""
+    return density ** 2 / (4 * BOLTZMANN * (temperature + 273.15) * ohm)
 
 
 # ---- Referral to the output ------------------------------------------------------
@@ -476,7 +532,8 @@ def step(units, sources, length=IMPULSE_LENGTH):
     """vout as the ADC samples it, period by period, for errors added in each period.
 
     sources may hold "state1" (on D), "direct1" (on v1 while C samples it),
-    "state2" (on B) and "hold2" (on vout while the ADC and A sample it).
+    "state2" (on B, from the next period's sample on) and "hold2" (on vout while
+    the ADC and A sample it).
     """
     g, a, d, c, f, b = (units[name] for name in measure.GROUPS)
     quiet = np.zeros(length)
@@ -520,31 +577,42 @@ def ktc_variances(units, temperature, unit_farad=UNIT_FARAD):
             2 * kt * (c + f) / ((b + f) ** 2 * unit_farad))
 
 
+def transfer_parts(variances):
+    """(state, ground, covariance) in V^2 of one transfer's configuration.
+
+    state is held on the integrating capacitor and ground rides on the virtual
+    ground, and the output's variance is their sum with twice the covariance. A
+    transfer without "state" is taken whole as the error on its integrator, which
+    overstates it, and one without "ground" has none.
+    """
+    state = variances.get("state", variances["variance"])
+    if "state" not in variances or "ground" not in variances:
+        return state, 0.0, 0.0
+    ground = variances["ground"]
+    covariance = (variances["variance"] - state - ground) / 2
+    if abs(covariance) > 1.02 * math.sqrt(state * ground):
+        raise NoiseError("the variances of a transfer are not consistent: its two parts correlate beyond 1")
+    return state, ground, covariance
+
+
 def output_noise(units, variances, temperature=27.0, unit_farad=UNIT_FARAD):
     """Output variance (V^2) of each contribution and their total.
 
     variances is phase_noise's result. No capacitor samples OA1 while it holds, and
-    OA2's hold lands on the ADC's sample and on A's. A transfer without "state" is
-    taken whole as the error on its integrator, which overstates it.
+    OA2's hold lands on the ADC's sample and on A's.
     """
     h = impulse_responses(units)
     power = {name: float(np.sum(response ** 2)) for name, response in h.items()}
 
-    first = variances["oa1_transfer"]
-    state = first.get("state", first["variance"])
-    ground = first.get("ground", 0.0)
-    covariance = (first["variance"] - state - ground) / 2 if "state" in first and "ground" in first else 0.0
-    if abs(covariance) > 1.02 * math.sqrt(state * ground):
-        raise NoiseError("the variances of OA1's transfer are not consistent: v1 - vg1 and vg1 correlate beyond 1")
+    state, ground, covariance = transfer_parts(variances["oa1_transfer"])
     oa1 = (state * power["state1"] + ground * power["direct1"]
            + 2 * covariance * float(np.sum(h["state1"] * h["direct1"])))
 
-    second = variances["oa2_transfer"]
     ktc1, ktc2 = ktc_variances(units, temperature, unit_farad)
     result = {
         "oa1_transfer": oa1,
         "oa1_hold": 0.0,
-        "oa2_transfer": second.get("state", second["variance"]) * power["state2"],
+        "oa2_transfer": transfer_parts(variances["oa2_transfer"])[0] * power["state2"],
         "oa2_hold": variances["oa2_hold"]["variance"] * power["hold2"],
         "ktc": ktc1 * power["state1"] + ktc2 * power["state2"],
     }
@@ -572,11 +640,14 @@ def bench():
     except KeyError as error:
         raise NoiseError(f"{error.args[0]} is not set") from None
     temperature = environment_temperature()
-    units = measure.capacitor_units((root / "ip" / "misfit_biquad.spice").read_text(errors="replace"))
+    biquad_text = (root / "ip" / "misfit_biquad.spice").read_text(errors="replace")
+    units = measure.capacitor_units(biquad_text)
+    unit_farad, _ = unit_capacitor(Path(header).read_text(errors="replace"), biquad_text)
     variances = phase_noise(workdir, header, netlist, root, temperature)
-    output = output_noise(units, variances, temperature)
+    output = output_noise(units, variances, temperature, unit_farad)
 
     print(f"out_noise_uvrms = {math.sqrt(output['total']) * 1e6:.3f}")
+    print(f"unit_ff = {unit_farad * 1e15:.2f}")
     for name in ("oa1_transfer", "oa2_transfer", "oa2_hold", "ktc"):
         print(f"{name}_uvrms = {math.sqrt(output[name]) * 1e6:.3f}")
     for name in CONFIGURATIONS:

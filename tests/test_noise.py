@@ -6,11 +6,13 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy import signal
 
 from misfit import measure, noise
 from misfit.noise import NoiseError
 
 ROOT = Path(__file__).parent.parent
+KIT = ROOT / "tests" / "cases" / "model_kit_capacitors.spice"
 UNITS = {"G": 7, "A": 7, "D": 32, "C": 9, "F": 9, "B": 16}
 KT = noise.BOLTZMANN * 300.15
 QUIET = {"variance": 0.0}
@@ -81,6 +83,41 @@ def test_referral_from_d_matches_the_transfer_function():
     assert power == pytest.approx(expected, rel=1e-6)
 
 
+def test_every_source_follows_the_transfer_function():
+    # Numerators over the biquad's denominator: an error on D enters as G vin / D,
+    # one on C's sample only is taken back out a period later, one on B is that of
+    # C's sample times (B+F)/C (step() adds it after the period's ADC sample), and
+    # OA2's hold noise reaches the output once and through A as -A/G of vin.
+    g, a, d, c, f, b = (UNITS[name] for name in measure.GROUPS)
+    denominator = [d * (b + f), -(d * (2 * b + f) - a * c), d * b]
+    numerators = {"state1": [0, c * d], "direct1": [0, c * d, -c * d], "state2": [0, (b + f) * d, -(b + f) * d],
+                  "hold2": [d * (b + f), -d * (2 * b + f), d * b]}
+    responses = noise.impulse_responses(UNITS)
+    impulse = np.zeros(noise.IMPULSE_LENGTH)
+    impulse[0] = 1.0
+    for name, numerator in numerators.items():
+        expected = signal.lfilter(numerator, denominator, impulse)
+        assert responses[name][:40] == pytest.approx(expected[:40], abs=1e-12), name
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_correlated_parts_of_oa1_add_as_one_error(sign):
+    # Fully correlated parts are one error on both D and C's sample, anti-correlated
+    # ones an error on D that C's sample does not see
+    h = noise.impulse_responses(UNITS)
+    variance = 4e-9 if sign > 0 else 0.0
+    result = noise.output_noise(UNITS, configurations(oa1_transfer={"variance": variance, "state": 1e-9, "ground": 1e-9}),
+                                temperature=-273.15)
+    expected = 1e-9 * np.sum((h["state1"] + sign * h["direct1"]) ** 2)
+    assert result["oa1_transfer"] == pytest.approx(expected, rel=1e-9)
+
+
+def test_transfer_parts():
+    assert noise.transfer_parts({"variance": 6e-9, "state": 4e-9, "ground": 1e-9}) == pytest.approx((4e-9, 1e-9, 0.5e-9))
+    assert noise.transfer_parts({"variance": 6e-9, "state": 4e-9}) == (4e-9, 0.0, 0.0)
+    assert noise.transfer_parts({"variance": 6e-9}) == (6e-9, 0.0, 0.0)
+
+
 def test_ktc_alone():
     result = noise.output_noise(UNITS, configurations(), temperature=27.0)
     responses = noise.impulse_responses(UNITS)
@@ -107,6 +144,60 @@ def test_inconsistent_variances_fail():
     variances = configurations(oa1_transfer={"variance": 0.0, "state": 1e-8, "ground": 4e-8})
     with pytest.raises(NoiseError, match="not consistent"):
         noise.output_noise(UNITS, variances)
+
+
+# ---- Unit capacitor ----------------------------------------------------------------
+
+def kit_header(tmp_path, factor):
+    header = tmp_path / "header.spice"
+    header.write_text(f".param corner_factor={factor}\n.include {KIT}\n.include {tmp_path}/nokit/models.spice\n.temp 27\n")
+    return header.read_text()
+
+
+def biquad(*sizes):
+    lines = [f"XC{group}{index} r1 gl sky130_fd_pr__cap_mim_m3_1 w={size} l={size}"
+             for index, (group, size) in enumerate(zip("GADCFB", sizes))]
+    return ".subckt misfit_biquad vin vout\n" + "\n".join(lines) + "\n.ends\n"
+
+
+@pytest.mark.parametrize("factor, farad, sigma", [(1, 2.2e-15 * 100, 5e-3 / 10), (-1, 1.8e-15 * 9.9 ** 2, 5e-3 / 9.9)])
+def test_unit_capacitor_from_the_kit_at_its_corner(tmp_path, factor, farad, sigma):
+    # 9.85 um plus an edge of 0.15 um (corner 1) or 0.05 um (corner -1) on each side
+    unit = noise.unit_capacitor(kit_header(tmp_path, factor), biquad(*[9.85] * 6))
+    assert unit == (pytest.approx(farad, rel=1e-9), pytest.approx(sigma, rel=1e-9))
+
+
+def test_units_of_the_design_are_alike():
+    width, length = noise.unit_size((ROOT / "ip" / "misfit_biquad.spice").read_text())
+    assert width > 1 and length > 1
+
+
+def test_kit_without_capacitor_figures_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(f".include {tmp_path}/nokit/models_capacitors.spice\n")
+    with pytest.raises(NoiseError, match="sw_cap_mim_ca"):
+        noise.kit_capacitor(header.read_text())
+
+
+def test_units_of_two_sizes_fail(tmp_path):
+    with pytest.raises(NoiseError, match="one size"):
+        noise.unit_capacitor(kit_header(tmp_path, 1), biquad(9.85, 9.85, 9.85, 9.85, 9.85, 8.5))
+    with pytest.raises(NoiseError, match="misfit_biquad"):
+        noise.unit_size("* no biquad\n")
+
+
+@pytest.mark.parametrize("temperature", [27.0, 127.0])
+def test_thermal_ratio_of_a_resistor(temperature):
+    density = math.sqrt(4 * noise.BOLTZMANN * (temperature + 273.15) * 10e3)
+    assert noise.thermal_ratio(density, 10e3, temperature) == pytest.approx(1.0, rel=1e-12)
+    assert noise.thermal_ratio(density, 20e3, temperature) == pytest.approx(0.5, rel=1e-12)
+
+
+def test_header_without_temperature_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    with pytest.raises(NoiseError, match=".temp"):
+        noise.header_temperature(header)
 
 
 # ---- Deck --------------------------------------------------------------------------
@@ -203,7 +294,7 @@ def test_figure_refuses_nan_and_absence():
 def fake_run(tmp_path, monkeypatch):
     """A run folder and an ngspice stand-in on PATH that prints what the test gives it."""
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text(".temp 27\n")
+    header.write_text(f".include {KIT}\n.temp 27\n")
     netlist.write_text("* no cells\n")
     binary = tmp_path / "bin"
     binary.mkdir()

@@ -15,7 +15,7 @@ install:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # ---- Calibration logic for the co-simulation ------------------------------------
-build: build/cosim/misfit_cal.vvp layout
+build: build/cosim/misfit_cal.vvp layout extract
 
 build/cosim/misfit_cal.vvp: rtl/misfit_cal.sv benches/misfit_cal_cosim.sv
 	mkdir -p build/cosim
@@ -24,11 +24,18 @@ build/cosim/misfit_cal.vvp: rtl/misfit_cal.sv benches/misfit_cal_cosim.sv
 # ---- Layout of the op-amp with its trim DAC --------------------------------------
 PYTHON_EXE ?= python3
 
-.PHONY: layout
+.PHONY: layout extract
 layout: build/layout/misfit_opamp.gds
 
 build/layout/misfit_opamp.gds: $(wildcard layout/*.py) ip/misfit_opamp.spice ip/misfit_trimdac.spice
 	$(PYTHON_EXE) layout/opamp.py build/layout
+
+# Magic's flat extraction, then one instance for each device's parallel fingers
+extract: build/extracted/misfit_opamp.folded.spice
+
+build/extracted/misfit_opamp.folded.spice: build/layout/misfit_opamp.gds misfit/fold.py
+	signoff extract signoff/opamp.toml misfit_opamp
+	$(PYTHON) -m misfit.fold build/extracted/misfit_opamp.spice $@
 
 # ---- Tests and sign-off ----------------------------------------------------------
 test: install build

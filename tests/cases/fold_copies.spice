@@ -1,0 +1,4 @@
+* fold_copies.spice    Fingers already merged by m
+.subckt amp in out tail vss
+X1 out in tail vss sky130_fd_pr__nfet_01v8_lvt ad=0.5 pd=2 as=0.1 ps=1 w=2 l=0.5 m=2
+.ends amp

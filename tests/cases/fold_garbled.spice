@@ -1,0 +1,4 @@
+* fold_garbled.spice    A width that is not a number
+.subckt amp in out tail vss
+X1 out in tail vss sky130_fd_pr__nfet_01v8_lvt ad=0.5 pd=2 as=0.1 ps=1 w=2u5 l=0.5
+.ends amp

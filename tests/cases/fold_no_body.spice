@@ -1,0 +1,4 @@
+* fold_no_body.spice    A finger without its body terminal
+.subckt amp in out tail vss
+X1 out in tail sky130_fd_pr__nfet_01v8_lvt ad=0.5 pd=2 as=0.1 ps=1 w=2 l=0.5
+.ends amp

@@ -15,16 +15,16 @@ Ren  ens  en 1k
 Xdut clk en p1 p1_b p2 p2_b p1d p1d_b p2d p2d_b vdd 0 misfit_clkgen
 
 * ---- Switch loads ------------------------------------------------------------------
-* Early phases drive the two right-plate switches, whose PMOS gates hang on the
-* complements only, and 30 fF of wire. Delayed phases drive four gates and 40 fF.
+* Each early phase drives the PMOS of two right-plate switches and the clamp of
+* one, with 30 fF of wire. Delayed phases drive four left-plate switches and 40 fF.
 Vcm  cms 0 0.9
 Rcm  cms cm 1k
 Xdcm cm 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 Xs1a cm cm p1 p1_b vdd 0 misfit_tgate_vg
-Xs1b cm cm p1 p1_b vdd 0 misfit_tgate_vg
+Xs1b cm cm 0  p1_b vdd 0 misfit_tgate_vg
 Xs2a cm cm p2 p2_b vdd 0 misfit_tgate_vg
-Xs2b cm cm p2 p2_b vdd 0 misfit_tgate_vg
+Xs2b cm cm 0  p2_b vdd 0 misfit_tgate_vg
 
 Xd1a cm cm p1d p1d_b vdd 0 misfit_tgate
 Xd1b cm cm p1d p1d_b vdd 0 misfit_tgate

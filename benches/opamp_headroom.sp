@@ -44,18 +44,18 @@ Etcz   tcz    0 xop.cz    0 1
 
 * Sizes copy ip/misfit_opamp.spice and must follow it.
 *      drain gate  source bulk
-Xttail ttail tib   0      0    sky130_fd_pr__nfet_01v8_lvt w=128  l=4   ad=37.12  as=37.12  pd=256.58 ps=256.58
-Xt1    td1   tout  ttail  0    sky130_fd_pr__nfet_01v8_lvt w=45   l=1.5 ad=13.05  as=13.05  pd=90.58  ps=90.58
-Xt2    td2   tin   ttail  0    sky130_fd_pr__nfet_01v8_lvt w=45   l=1.5 ad=13.05  as=13.05  pd=90.58  ps=90.58
-Xtc1   tol   tvgc  td1    0    sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5 ad=5.8    as=5.8    pd=40.58  ps=40.58
-Xtc2   tor   tvgc  td2    0    sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5 ad=5.8    as=5.8    pd=40.58  ps=40.58
-Xt3    tol   tol   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=24   l=1.5 ad=6.96   as=6.96   pd=48.58  ps=48.58
-Xt4    tor   tol   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=24   l=1.5 ad=6.96   as=6.96   pd=48.58  ps=48.58
-Xt6    tout  tor   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=42   l=0.7 ad=12.18  as=12.18  pd=84.58  ps=84.58
-Xt7    tsk   tib   0      0    sky130_fd_pr__nfet_01v8_lvt w=352.8 l=4  ad=102.312 as=102.312 pd=706.18 ps=706.18
-Xt7c   tout  tvnc  tsk    0    sky130_fd_pr__nfet_01v8_lvt w=48   l=0.5 ad=13.92  as=13.92  pd=96.58  ps=96.58
-Xtrg   tg    tpd   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=84.8 l=2   ad=24.592 as=24.592 pd=170.18 ps=170.18
-Xtz    tor   tg    tcz    tcz  sky130_fd_pr__nfet_01v8_lvt w=9.8  l=0.7 nf=14 ad=2.842 as=2.842 pd=27.72 ps=27.72
+Xttail ttail tib   0      0    sky130_fd_pr__nfet_01v8_lvt w=160 l=4 nf=20 ad=23.2 as=25.52 pd=165.8 ps=182.38
+Xt1    td1   tout  ttail  0    sky130_fd_pr__nfet_01v8_lvt w=28.2 l=0.75 nf=6 ad=4.089 as=5.452 pd=29.94 ps=39.92
+Xt2    td2   tin   ttail  0    sky130_fd_pr__nfet_01v8_lvt w=28.2 l=0.75 nf=6 ad=4.089 as=5.452 pd=29.94 ps=39.92
+Xtc1   tol   tvgc  td1    0    sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+Xtc2   tor   tvgc  td2    0    sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+Xt3    tol   tol   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=28.8 l=1.2 nf=4 ad=4.176 as=6.264 pd=29.96 ps=44.94
+Xt4    tor   tol   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=28.8 l=1.2 nf=4 ad=4.176 as=6.264 pd=29.96 ps=44.94
+Xt6    tout  tor   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=84 l=0.7 nf=12 ad=12.18 as=14.21 pd=87.48 ps=102.06
+Xt7    tsk   tib   0      0    sky130_fd_pr__nfet_01v8_lvt w=688 l=4 nf=86 ad=99.76 as=102.08 pd=712.94 ps=729.52
+Xt7c   tout  tvnc  tsk    0    sky130_fd_pr__nfet_01v8_lvt w=96 l=0.5 nf=10 ad=13.92 as=16.704 pd=98.9 ps=118.68
+Xtrg   tg    tpd   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=168 l=2 nf=28 ad=24.36 as=26.1 pd=176.12 ps=188.7
+Xtz    tor   tg    tcz    tcz  sky130_fd_pr__nfet_01v8_lvt w=21 l=0.7 nf=30 ad=3.045 as=3.248 pd=29.7 ps=31.68
 
 .control
 op

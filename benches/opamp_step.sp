@@ -7,145 +7,19 @@
 .include ../ip/misfit_tgate_vg.spice
 .include ../ip/misfit_readout.spice
 
-* ---- Capacitor arrays, units of 150 fF -------------------------------------------
-.subckt units8 a b
-XC1 a b sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-XC2 a b sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-XC3 a b sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-XC4 a b sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-XC5 a b sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-XC6 a b sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-XC7 a b sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-XC8 a b sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-.ends units8
-
-.subckt units7 a b
-XC1 a b sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-XC2 a b sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-XC3 a b sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-XC4 a b sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-XC5 a b sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-XC6 a b sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-XC7 a b sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-.ends units7
-
-.subckt units9 a b
-X8  a b units8
-XC9 a b sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-.ends units9
-
-.subckt units16 a b
-X1 a b units8
-X2 a b units8
-.ends units16
-
-.subckt units32 a b
-X1 a b units16
-X2 a b units16
-.ends units32
-
-* ---- Integrator pair of misfit_biquad, op-amps left out ---------------------------
-* shorted is low in every configuration, so the isolation switches are closed.
-* The left plates gl, al and cl are ports, and gsrc, asrc and csrc are the far
-* ends of the switches that carry a transfer's step (vcm, vout and vcm in the
-* filter).
-.subckt pair vin vcm gl al cl gsrc asrc csrc v1 n1 vout n2 p1 p1_b p2 p2_b p1d p1d_b p2d p2d_b azr azr_b vdd vss
-
-* Integrator switches
-Xiso1 vg1  n1   vdd   vss   vdd vss misfit_tgate
-Xsn1  n1   vcm  vss   vdd   vdd vss misfit_tgate
-Xsg1  vg1  vcm  vss   vdd   vdd vss misfit_tgate
-Xaz1  v1   n1   azr   azr_b vdd vss misfit_tgate
-Xiso2 vg2  n2   vdd   vss   vdd vss misfit_tgate
-Xsn2  n2   vcm  vss   vdd   vdd vss misfit_tgate
-Xsg2  vg2  vcm  vss   vdd   vdd vss misfit_tgate
-Xaz2  vout n2   azr   azr_b vdd vss misfit_tgate
-
-* Right plates
-Xr1c  r1   vcm  p1    p1_b  vdd vss misfit_tgate_vg
-Xr1g  r1   vg1  p2    p2_b  vdd vss misfit_tgate_vg
-Xr2g  r2   vg2  p1    p1_b  vdd vss misfit_tgate_vg
-Xr2c  r2   vcm  p2    p2_b  vdd vss misfit_tgate_vg
-
-* Left plates
-XlGi  gl   vin  p1d   p1d_b vdd vss misfit_tgate
-XlGc  gl   gsrc p2d   p2d_b vdd vss misfit_tgate
-XlAc  al   vcm  p1d   p1d_b vdd vss misfit_tgate
-XlAo  al   asrc p2d   p2d_b vdd vss misfit_tgate
-XlCc  cl   csrc p1d   p1d_b vdd vss misfit_tgate
-XlCv  cl   v1   p2d   p2d_b vdd vss misfit_tgate
-XlFo  fl   vout p1d   p1d_b vdd vss misfit_tgate
-XlFc  fl   vcm  p2d   p2d_b vdd vss misfit_tgate
-
-* Capacitors
-XCG   r1   gl   units7
-XCA   r1   al   units7
-XCD   vg1  v1   units32
-XCC   r2   cl   units9
-XCF   r2   fl   units9
-XCB   vg2  vout units16
-
-* Estimated wire loads of misfit_biquad, then of misfit
-Cwv1   v1   vss 120f
-Cwvout vout vss 80f
-Cwvg1  vg1  vss 20f
-Cwvg2  vg2  vss 20f
-Cwn1   n1   vss 5f
-Cwn2   n2   vss 5f
-Cwr1   r1   vss 15f
-Cwr2   r2   vss 15f
-Cwgl   gl   vss 30f
-Cwal   al   vss 30f
-Cwcl   cl   vss 40f
-Cwfl   fl   vss 40f
-Cwvcm  vcm  vss 50f
-Cwtop  vout vss 30f
-.ends pair
-
-* ---- ADC sampling input, held in one phase -----------------------------------------
-* The cells and sizes of benches/adc_load.inc with static phases: the top plate
-* follows vout in p2, both plates sit on the reference in p1.
-.subckt adcload vout smp smp_b rst rst_b vdd vss
-Vref  refs   vss  0.9
-Rref  refs   ref  1k
-XCr1  ref    vss  sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
-XCr2  ref    vss  sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
-XCr3  ref    vss  sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
-XCr4  ref    vss  sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
-Xtop  vout   top  smp   smp_b vdd vss misfit_tgate
-Xrst  top    ref  rst   rst_b vdd vss misfit_tgate
-Xbot  bottom ref  vdd   vss   vdd vss misfit_tgate
-XCs1  top    bottom sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-XCs2  top    bottom sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-Cwtop top    vss  10f
-Cwbot bottom vss  10f
-.ends adcload
-
-* ---- vcm source impedance and the decoupling of misfit -----------------------------
-.subckt vcmfilter vref vcm vss
-Rcm   vref vcm  1k
-XCv1  vcm  vss sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
-XCv2  vcm  vss sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
-XCv3  vcm  vss sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
-XCv4  vcm  vss sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
-XCv5  vcm  vss sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
-XCv6  vcm  vss sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
-XCv7  vcm  vss sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
-XCv8  vcm  vss sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
-Cwvcm vcm  vss 100f
-.ends vcmfilter
+.include integrators.inc
 
 * ---- Configuration -----------------------------------------------------------------
 * Both op-amps with their own misfit_bias, vcm network and readouts. They sit in
 * azr until 100 ns, which sets the DC point. C samples v1 into vcm in p2, so the
 * OA1 transfer also waits for vcm to recover.
-.subckt config vref vins vcm v1 vout gl al cl gsrc asrc csrc inp1 inp2 p1 p1_b p2 p2_b p1d p1d_b p2d p2d_b azr azr_b vdd vss
+.subckt config vref vins vcm v1 vout gsrc asrc csrc inp1 inp2 p1 p1_b p2 p2_b p1d p1d_b p2d p2d_b azr azr_b vdd vss
 Xcmf   vref   vcm    vss vcmfilter
 Xbias  vcm    ibias1 ibias2 itrim1 itrim2 vdd vss misfit_bias
 Rin    vins   vin    1k
 Xoa1   inp1   n1     v1   ibias1 itrim1 vdd vss vss vss vss vss vdd vss misfit_opamp
 Xoa2   inp2   n2     vout ibias2 itrim2 vdd vss vss vss vss vss vdd vss misfit_opamp
-Xpair  vin    vcm    gl   al   cl   gsrc asrc csrc v1 n1 vout n2 p1 p1_b p2 p2_b p1d p1d_b p2d p2d_b azr azr_b vdd vss pair
+Xpair  vin    vcm    gsrc asrc csrc v1 n1 vout n2 p1 p1_b p2 p2_b p1d p1d_b p2d p2d_b azr azr_b vdd vss pair
 Xadc   vout   p2     p2_b p1   p1_b vdd vss adcload
 Xro1   v1     azr    azr_b vss vdd ro1 vdd vss misfit_readout
 Xro2   vout   azr    azr_b vss vdd ro2 vdd vss misfit_readout
@@ -166,11 +40,8 @@ Razrb azrbs azr_b 50
 
 * ---- Steps -------------------------------------------------------------------------
 * A transfer's step drives the left plates of the capacitors that carry it (G and
-* A for OA1, C for OA2) through the 1 kOhm source impedance of the specification,
-* 14/32 and 9/25 of 0.5 V at the output. The left-plate switch of those plates is
-* bypassed (both of its ends sit on the plate, so it stays as a load), because at
-* 1.47 V and 0.33 V it barely conducts, and the run would then time the input
-* network rather than the op-amp.
+* A for OA1, C for OA2) through the 1 kOhm source impedance of the specification
+* and their own left-plate switches, 14/32 and 9/25 of 0.5 V at the output.
 Vg    gs    0 pwl(0 0.9 200n 0.9 201n 1.4714 400n 1.4714 401n 0.3286 600n 0.3286 601n 1.4714)
 Rg    gs    g1t   1k
 Vc    cs    0 pwl(0 0.9 200n 0.9 201n 1.5944 400n 1.5944 401n 0.2056 600n 0.2056 601n 1.5944)
@@ -185,13 +56,13 @@ Rh1   hs    h1    1k
 Rh2   hs    h2    1k
 
 * ---- Configurations ----------------------------------------------------------------
-* Plates and inputs that carry no step stay on their own switches, vcm and vout.
+* Left plates that carry no step stay on their own switches, vcm and vout.
 * Phases in the order p1 p1_b p2 p2_b p1d p1d_b p2d p2d_b
-*     vref vins vcm  v1   vout  gl    al    cl    gsrc  asrc  csrc  inp1  inp2  p1  p1b p2  p2b p1d     p2d
-xoa1t vref vins cm1t v11t vo1t  g1t   g1t   cl1t  g1t   g1t   cm1t  cm1t  cm1t  0   vdd vdd 0   0   vdd vdd 0   azr azr_b vdd 0 config
-xoa2t vref vins cm2t v12t vo2t  gl2t  al2t  c2t   cm2t  vo2t  c2t   cm2t  cm2t  vdd 0   0   vdd vdd 0   0   vdd azr azr_b vdd 0 config
-xoa1h vref vins cm1h v11h vo1h  gl1h  al1h  cl1h  cm1h  vo1h  cm1h  h1    cm1h  vdd 0   0   vdd vdd 0   0   vdd azr azr_b vdd 0 config
-xoa2h vref vins cm2h v12h vo2h  gl2h  al2h  cl2h  cm2h  vo2h  cm2h  cm2h  h2    0   vdd vdd 0   0   vdd vdd 0   azr azr_b vdd 0 config
+*     vref vins vcm  v1   vout  gsrc  asrc  csrc  inp1  inp2  p1  p1b p2  p2b p1d     p2d
+xoa1t vref vins cm1t v11t vo1t  g1t   g1t   cm1t  cm1t  cm1t  0   vdd vdd 0   0   vdd vdd 0   azr azr_b vdd 0 config
+xoa2t vref vins cm2t v12t vo2t  cm2t  vo2t  c2t   cm2t  cm2t  vdd 0   0   vdd vdd 0   0   vdd azr azr_b vdd 0 config
+xoa1h vref vins cm1h v11h vo1h  cm1h  vo1h  cm1h  h1    cm1h  vdd 0   0   vdd vdd 0   0   vdd azr azr_b vdd 0 config
+xoa2h vref vins cm2h v12h vo2h  cm2h  vo2h  cm2h  cm2h  h2    0   vdd vdd 0   0   vdd vdd 0   azr azr_b vdd 0 config
 
 .options klu
 

@@ -398,3 +398,189 @@ their fixes are given below.
      - The clocks run in the final azr interval (the fix of R1), so the
        four configurations stay, with ten in all.
      - opamp_loop.
+
+7. Review of the drawn op-amp, the model, the logic and the datasheet
+=====================================================================
+
+The landed design (op-amp and trim DAC drawn and extracted, model, logic bench
+and flow, datasheet) was read as netlists, layout, code and documents, the
+settling bench was rerun at slow_cold with its plate and reference nodes saved,
+and the folded extraction was tried through signoff. The revised plan that
+followed was read by one reviewer who had only the specification and the
+plan. The findings and their fixes are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RV1
+     - A 0.5 V step of OA1 throws the shared right plate of G and A to
+       -0.13 V at slow_cold, where the PMOS-only right-plate switch
+       saturates near 48 uA and v1 ramps for 60 ns (settle 105.5 ns).
+     - blocker
+     - misfit_tgate_vg carries a minimum NMOS clamp beside its
+       14/0.35 um PMOS, driven in the vg-side switch only, so a plate
+       that a step drives below vg is pulled back through the clamp. The
+       op-amp's GBW rose to 70 MHz at tt (extracted), and opamp_step now
+       drives every step through the left-plate switches.
+     - Rows settle and settle_temps (met), settle_margin (70 ns at -40 C
+       and 125 C, missed at slow_cold and listed in signoff/pending);
+       settle at the corner crossings.
+   * - RV2
+     - Switches in series set a settling floor: a 6 kOhm left switch and
+       a 3 kOhm right switch give C a 12 ns time constant.
+     - major
+     - misfit_tgate is 5/0.15 um beside 11/0.35 um, 2.35 kOhm at worst
+       over 0.5 V to 1.3 V at slow_cold, and misfit_tgate_vg 2.87 kOhm at
+       worst over 0.85 V to 0.95 V. One right plate for each capacitor
+       was built first, as the plan gave it, and injected 4.4 mV (MISFIT
+       design failures, section 8), so G and A share one plate and C and
+       F another. The transfer paths then reach 8.5 ns (G and A) and
+       10.9 ns (C and F) at slow_cold with every switch at its worst,
+       eight time constants of a phase (section 8 of this review).
+     - Rows ron and ron_vg at every corner and at the crossings; settle.
+   * - RV3
+     - With vcm behind 5 kOhm the gain error at tt reaches 0.26 dB.
+     - major
+     - The decoupling stays at 5 pF behind the 1 kOhm source (5 ns), and
+       the datasheet bounds the source impedance at 1 kOhm, the value at
+       which every bench of the filter runs.
+     - filter_tone and opamp_step, whose vcm sources are 1 kOhm.
+   * - RV4
+     - Magic extracts every finger as a transistor, which made each
+       whole-filter run two to four times slower, and CI took 73 minutes.
+     - major
+     - misfit/fold.py folds the parallel fingers of each device into one
+       instance by total w and nf, never m, and the [[cell]] key
+       extracted names the result. Every multi-finger device of the
+       schematic carries the nf of its layout, because ngspice bins a
+       device on its finger width.
+     - tests/test_fold.py; the CPU time of each bench in the document of
+       that name.
+   * - RV5
+     - The layout script had grown into a placer and router of 1,021
+       lines, with out and cz through the first stage.
+     - major
+     - A short script draws this one floorplan by hand, with Cc between X6
+       and Xz, out and cz clear of the first stage and the inputs
+       shielded.
+     - LVS and DRC of signoff/opamp.toml, its extracted phase margin row,
+       and opamp_area.
+   * - RV6
+     - The nulling replica was loosely matched, and phase_margin_mismatch
+       read 49.3 deg.
+     - major
+     - Dummies around Xz and Xr3, Xz split around Xr3, one 6/2 um finger
+       for the gate-bias mirror, and Xr1 and Xr3 at twice the area.
+       Rz.gm6 holds 3.55 to 3.76 over the corners and both temperature
+       ends on the schematic.
+     - Row phase_margin_mismatch at -40 C and 125 C at every corner;
+       opamp_headroom prints rz_gm6.
+   * - RV7
+     - The model agreed with the transistors because neither moved; its
+       settling error and noise terms were misplaced and twelve of
+       fourteen mutations passed the tests.
+     - major
+     - Errors and noise placed by charge conservation, the model's
+       end-of-phase settling error held to 0.1 % of a 0.5 V step (row
+       settle_error), and 47 single-line mutation cases, each run against
+       the tests.
+     - The planted fault opamp_tail_width_model fails settle_error;
+       tests/test_model_mutations.py.
+   * - RV8
+     - The RTL reset test could not catch a flop left out of the reset,
+       the antenna report was not read, and no case flipped the
+       comparator at the sampling cycle.
+     - major
+     - The reset test runs on the synthesised netlist with the kit's cell
+       models and rst_n low from time zero. The flow prints its antenna
+       count. The bench flips each comparator at cycles 28, 29 and 30 of
+       every bit.
+     - Rows logic_reset (fault cal_done_reset_dropped) and logic_antenna;
+       tests/test_flow.py; logic_bench (faults cal_early_decision and
+       cal_late_sample).
+   * - RV9
+     - The datasheet claimed the whole operating range from three
+       corners, had no conditions or status, and gave wrong figures.
+     - major
+     - The generated table gives conditions, Min, Typ, Max, limit, status
+       and source for every row, and a generated statement of the corners
+       and crossings that were run.
+     - tests/test_datasheet.py and tests/test_crossings.py.
+   * - RV10
+     - Any change of the right-plate switch changes its charge split.
+     - minor
+     - Measured before any dummy was sized: one transmission gate for
+       each capacitor injected 4.4 mV at tt, because two switches on a
+       plate cancel their charge only while it is small against the
+       plate. On shared plates, with the clamp driven on the vg side
+       only, cal reads 0.05 mV at tt and 0.33 mV at fast_hot (extracted),
+       so no dummy is needed.
+     - Row injection at every corner with mismatch.
+
+8. Review of the shared right plates
+====================================
+
+One right plate for each capacitor, as the fix of RV2 gave it, was built and
+injected 4.4 mV at tt. G and A were then given one shared right plate again,
+and C and F another, with a PMOS switch and an NMOS clamp driven on the vg side
+only. This change was reviewed by one reviewer who had only the specification
+and the changed plan, by hand calculation and single-switch runs with ideal
+surroundings. The findings, and what the whole-filter runs showed of each, are
+given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - RP1
+     - With each switch at its limit, the shared plates give transfer time
+       constants of 8.9 ns (G and A) and 11.5 ns (C and F), which with a
+       55 MHz op-amp predict 68 ns and 84 ns of settling at slow_cold.
+     - blocker
+     - Partly borne out. opamp_step with the extracted op-amp gives 76.3 ns
+       for OA1 and 53 ns for OA2 at slow_cold, -40 C: the settle row
+       (80 ns) holds, and the 70 ns of settle_margin is missed at
+       slow_cold. Wider right-plate switches settle sooner but inject more
+       (MISFIT design failures, section 8).
+     - Rows settle, settle_temps and settle_margin (listed in
+       signoff/pending); settle at the crossings.
+   * - RP2
+     - The kit's diode models give about 11 pA to 21 pA of net junction
+       current into each switch terminal at 125 C, which would leave
+       4.2 mV to 7.9 mV at the output, beyond the search.
+     - blocker
+     - Not borne out in the MOS models that every bench simulates: their
+       own junctions leak about 13 pA per terminal at fast_hot, but the
+       open LVT shorted switches on vg1 and n1 conduct it to vcm. A 1 nA
+       source into vg1 moved the output offset at fast_hot by 0.22 mV in a
+       scratch copy of the filter at rest, and cal reads 0.59 mV there.
+     - Row offset_trimmed at fast_hot with mismatch; injection.
+   * - RP3
+     - A clamp tied off on the vcm side lets a 1.14 V fall of the left
+       plates in p1 drive the plate near 0 V, which leaves 0.25 % to
+       1.5 % of the step's charge unsampled.
+     - major
+     - None. Such a fall needs an input beyond the 0.6 Vpp signal range,
+       and at 0.6 Vpp the reviewer's own figure is 0.24 mV at worst. A
+       clamp driven on both sides turns off after its PMOS and injected
+       3.0 mV at fast_hot in the whole filter.
+     - Rows gain and gain_typical at 0.6 Vpp at every corner; injection.
+   * - RP4
+     - The right-plate switch is weakest at ss, 1.98 V, -40 C, where its
+       body sits at the higher supply: 4.7 kOhm, and more at sf.
+     - major
+     - Listed. ron_vg reads 4.57 kOhm at that crossing (listed in
+       signoff/pending), and the sf and fs corners were not run, which the
+       datasheet states.
+     - Row ron_vg at the crossings.

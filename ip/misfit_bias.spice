@@ -78,10 +78,10 @@ Xu1c itrim1 vcp  pu1  vdd sky130_fd_pr__pfet_01v8_lvt w=8  l=1 ad=2.32 as=2.32 p
 Xu2  pu2    vgt  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8  l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xu2c itrim2 vcp  pu2  vdd sky130_fd_pr__pfet_01v8_lvt w=8  l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* ---- R_T, 39 units -----------------------------------------------------------
+* ---- R_T, 31 units -----------------------------------------------------------
 * R_T is the unit of R_B in series, so R_B/R_T and the trim LSB hold over corners.
-* 39 units rather than 37 put the LSB's spread over corners and mismatch in the
-* middle of its 1.07 mV to 1.3 mV window.
+* The LSB goes as R_B/R_T over the input pair's gm/Id, and 31 units put it in the
+* middle of its 1.07 mV to 1.3 mV window with the 100 uA tail.
 Xrt1  sense  nrt1   vss sky130_fd_pr__res_high_po w=1 l=17.7
 Xrt2  nrt1   nrt2   vss sky130_fd_pr__res_high_po w=1 l=17.7
 Xrt3  nrt2   nrt3   vss sky130_fd_pr__res_high_po w=1 l=17.7
@@ -112,15 +112,7 @@ Xrt27 nrt26  nrt27  vss sky130_fd_pr__res_high_po w=1 l=17.7
 Xrt28 nrt27  nrt28  vss sky130_fd_pr__res_high_po w=1 l=17.7
 Xrt29 nrt28  nrt29  vss sky130_fd_pr__res_high_po w=1 l=17.7
 Xrt30 nrt29  nrt30  vss sky130_fd_pr__res_high_po w=1 l=17.7
-Xrt31 nrt30  nrt31  vss sky130_fd_pr__res_high_po w=1 l=17.7
-Xrt32 nrt31  nrt32  vss sky130_fd_pr__res_high_po w=1 l=17.7
-Xrt33 nrt32  nrt33  vss sky130_fd_pr__res_high_po w=1 l=17.7
-Xrt34 nrt33  nrt34  vss sky130_fd_pr__res_high_po w=1 l=17.7
-Xrt35 nrt34  nrt35  vss sky130_fd_pr__res_high_po w=1 l=17.7
-Xrt36 nrt35  nrt36  vss sky130_fd_pr__res_high_po w=1 l=17.7
-Xrt37 nrt36  nrt37  vss sky130_fd_pr__res_high_po w=1 l=17.7
-Xrt38 nrt37  nrt38  vss sky130_fd_pr__res_high_po w=1 l=17.7
-Xrt39 nrt38  vss    vss sky130_fd_pr__res_high_po w=1 l=17.7
+Xrt31 nrt30  vss    vss sky130_fd_pr__res_high_po w=1 l=17.7
 
 * ---- Estimated wire loads ----------------------------------------------------
 Cwvbp   vbp    vss 5f

@@ -22,15 +22,14 @@ Xsg2  vg2 vcm shorted shorted_b vdd vss misfit_tgate
 Xaz2  vout n2 azr azr_b vdd vss misfit_tgate
 
 * ---- Right plates of G and A (early phases) -----------------------------------
-* Both switches of a plate are the same cell, so their charge splits alike on
-* the two edges and cancels over a cycle. Dummies on vg1 and vg2 moved the
-* offset by less than 0.03 mV and are left out.
-Xr1c r1 vcm p1 p1_b vdd vss misfit_tgate_vg
-Xr1g r1 vg1 p2 p2_b vdd vss misfit_tgate_vg
+* G and A share one plate, so each switch's charge lands on 2.1 pF and cancels
+* over a cycle. Only the vg-side switch drives its clamp.
+Xr1c r1 vcm vss p1_b vdd vss misfit_tgate_vg
+Xr1g r1 vg1 p2  p2_b vdd vss misfit_tgate_vg
 
 * ---- Right plates of C and F (early phases) -----------------------------------
-Xr2g r2 vg2 p1 p1_b vdd vss misfit_tgate_vg
-Xr2c r2 vcm p2 p2_b vdd vss misfit_tgate_vg
+Xr2g r2 vg2 p1  p1_b vdd vss misfit_tgate_vg
+Xr2c r2 vcm vss p2_b vdd vss misfit_tgate_vg
 
 * ---- Left plates (delayed phases) ---------------------------------------------
 XlGi gl vin  p1d p1d_b vdd vss misfit_tgate

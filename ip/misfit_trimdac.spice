@@ -4,21 +4,21 @@
 .subckt misfit_trimdac outl outr itrim trim4 trim3 trim2 trim1 trim0 cal vdd vss
 
 * ---- Reference ---------------------------------------------------------------
-* Every current source is built of W=2 unit fingers, because wide and narrow devices
+* Every current source is built of 2/6 um unit fingers, because wide and narrow devices
 * differ by up to 30 % in current per width and broke the binary ratios. W=1 fingers
 * gave 0.54 LSB of DNL under mismatch at slow_cold.
-Xref  itrim itrim vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9   $ five unit fingers and a half unit below, Iu = itrim/5.5
-Xrefh0 itrim itrim refm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ half unit, two units in series
-Xrefh1 refm  itrim vss  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xref  itrim itrim vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=6 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9   $ five unit fingers and a half unit below, Iu = itrim/5.5
+Xrefh0 itrim itrim refm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ half unit, two units in series
+Xrefh1 refm  itrim vss  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- Unit sinks ----------------------------------------------------------------
-Xsink4 s4 itrim vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28   $ unit fingers of W = 2, so every bit keeps the unit's current density
-Xsink3 s3 itrim vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64
-Xsink2 s2 itrim vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
-Xsink1 s1 itrim vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-Xsink0 s0 itrim vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xsinkh0 sh  itrim shm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ half unit, two units in series
-Xsinkh1 shm itrim vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsink4 s4 itrim vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=6 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28   $ unit fingers of W = 2, so every bit keeps the unit's current density
+Xsink3 s3 itrim vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=6 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64
+Xsink2 s2 itrim vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=6 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+Xsink1 s1 itrim vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=6 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+Xsink0 s0 itrim vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsinkh0 sh  itrim shm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ half unit, two units in series
+Xsinkh1 shm itrim vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- Steering switches ---------------------------------------------------------
 * A set bit steers its current to outr. The half unit goes to outl while cal is high.

@@ -420,11 +420,12 @@ class Stack:
 
 # ---- Trim DAC ----------------------------------------------------------------
 SPINES_DAC = [
-    ("s4", 2770, 1, 6), ("s3", 4350, 1, 6), ("trim4b", 7700, 5, 6), ("trim3b", 8680, 5, 6), ("s2", 16020, 2, 6),
-    ("s1", 17600, 3, 6), ("trim2b", 20950, 5, 6), ("trim1b", 21930, 5, 6), ("itrim", 22990, 0, 4), ("s0", 29270, 3, 6),
-    ("sh", 30850, 3, 6), ("trim0b", 34200, 5, 6), ("calb", 35180, 5, 6), ("vss", 44200, 1, 6),
+    ("s4", 22770, 1, 6), ("s3", 24350, 1, 6), ("trim4b", 27700, 5, 6), ("trim3b", 28680, 5, 6), ("itrim", 32990, 0, 4),
+    ("s2", 36020, 2, 6), ("s1", 37600, 3, 6), ("trim2b", 40950, 5, 6), ("trim1b", 41930, 5, 6), ("s0", 49270, 3, 6),
+    ("sh", 50850, 3, 6), ("trim0b", 54200, 5, 6), ("calb", 55180, 5, 6), ("vss", 64200, 1, 6),
 ]
-PORTS_DAC = [("vss", 6, 40500), ("vdd", 6, 41500), ("outl", 6, 42500), ("outr", 6, 43500)]
+PORTS_DAC = [("vss", 6, 60500), ("vdd", 6, 61500), ("outl", 6, 62500), ("outr", 6, 63500)]
+SWITCH_X = 21000
 LABELS_DAC = [("itrim", 0, None), *((net, 5, None) for net in ("trim4", "trim3", "trim2", "trim1", "trim0", "cal"))]
 
 
@@ -444,7 +445,7 @@ def trimdac(layout):
     ]
     widest = max(part.box.width() for part, _ in rows)
 
-    # Switches and complements in three groups of two bits each
+    # Switches and complements in three groups of two bits, at the right end next to the loads
     groups = []
     for high, low, inverter in (("4", "3", "3"), ("2", "1", "1"), ("0", "h", "c")):
         groups += [chain(f"Xr{high}", f"Xl{high}", f"Xl{low}", f"Xr{low}", dummies=False),
@@ -453,7 +454,7 @@ def trimdac(layout):
     dac = Stack(netlist, SPINES_DAC, PORTS_DAC + LABELS_DAC, below="itrim")
     for part, channel in rows:
         dac.row((part, snap((widest - part.box.width()) // 2)), above=channel)
-    dac.row(*beside(*groups, x=LEFT), above="vss vdd s4+s3+s2+s1+s0+sh trim4b+trim2b+trim0b trim3b+trim1b+calb outl - outr")
+    dac.row(*beside(*groups, x=SWITCH_X), above="vss vdd s4+s3+s2+s1+s0+sh trim4b+trim2b+trim0b trim3b+trim1b+calb outl - outr")
     cell = dac.build(layout)
 
     # Port pins on the top tracks
@@ -470,17 +471,18 @@ def trimdac(layout):
 
 # ---- Op-amp ------------------------------------------------------------------
 LEFT       = 1000
-PAIR_X     = 48000
+BIAS_X     = 21000     # moved with the pair column, to keep their tracks to the street short
+PAIR_X     = 68000
 SHIFT      = 520       # pairA against pairB, so that their gate stubs interleave
 LOAD_SHIFT = 745       # load B and bias B against their A rows, so that their drain stubs interleave
-ISLAND_X   = 61000
-MIM_X      = 80300
-RIGHT_X    = 91000
-OUT_X      = 113000
+ISLAND_X   = 81000
+MIM_X      = 100300
+RIGHT_X    = 111000
+OUT_X      = 133000
 SPINES = [
-    ("vss", 400, 1, 6), ("vss", 47400, 5, 12), ("ibias", 55000, 0, 5), ("tail", 60600, 5, 9), ("d1", 61400, 6, 9),
-    ("d2", 62200, 6, 9), ("vgc", 63000, 8, 12), ("outl", 63800, 9, 11), ("outr", 75000, 6, 11), ("vdd", 76600, 6, 12),
-    ("g", 77400, 5, 12), ("a", 78200, 4, 12), ("vnc", 79000, 5, 13), ("pd", 79800, 6, 13), ("sk", 114200, 1, 12),
+    ("vss", 400, 1, 6), ("vss", 67400, 5, 12), ("ibias", 55000, 0, 5), ("tail", 80600, 5, 9), ("d1", 81400, 6, 9),
+    ("d2", 82200, 6, 9), ("vgc", 83000, 8, 12), ("outl", 83800, 9, 11), ("outr", 95000, 6, 11), ("vdd", 96600, 6, 12),
+    ("g", 97400, 5, 12), ("a", 98200, 4, 12), ("vnc", 99000, 5, 13), ("pd", 99800, 6, 13), ("sk", 134200, 1, 12),
 ]
 LABELS = [("ibias", 0, None), ("vss", 1, None), ("inp", 7, None), ("inn", 7, None), ("vdd", 12, None), ("out", 12, OUT_X)]
 
@@ -494,7 +496,7 @@ def opamp(layout, dac):
     tail = chain(("Xtail", 10), ("Xbias", 2), ("Xtail", 10))
 
     # Bias NMOS and the nulling island: Xz split around its replica Xr3
-    small = beside(chain("Xcs", dummies=False), chain("Xnd", "Xnb", dummies=False), x=LEFT)
+    small = beside(chain("Xcs", dummies=False), chain("Xnd", "Xnb", dummies=False), x=BIAS_X)
     nulling = island([chain(("Xz", 15)), chain(("Xr3", 4)), chain(("Xz", 15))], "vdd")
 
     # Input pair ABBAAB over BAABBA, cascodes, mirror load AB over BA
@@ -526,8 +528,8 @@ def opamp(layout, dac):
     amp.row(*cascodes, above="vss tail d1 d2 vgc - outr - outl")
     amp.row((load_a, PAIR_X), above="outl - outr vdd")
     amp.row((load_b, PAIR_X + LOAD_SHIFT), above="vss vdd outl - outr pd a", flip=True)
-    amp.row((bias_a, LEFT), *beside(replica, driver, x=RIGHT_X), above="vgc vdd pd g a out vnc sk vss")
-    amp.row((bias_b, LEFT + LOAD_SHIFT), (cascode, RIGHT_X + 6000), above="pd vnc", flip=True)
+    amp.row((bias_a, BIAS_X), *beside(replica, driver, x=RIGHT_X), above="vgc vdd pd g a out vnc sk vss")
+    amp.row((bias_b, BIAS_X + LOAD_SHIFT), (cascode, RIGHT_X + 6000), above="pd vnc", flip=True)
     cell = amp.build(layout)
     wires = Part()
 

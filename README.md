@@ -86,6 +86,7 @@ The commands below install the Python packages of requirements.txt and run on a 
 | `make demo` | runs the whole filter at tt with a 100 kHz tone, prints its gain error and power, and writes build/demo/filter_tone_tt.png |
 | `make test` | runs the pytest tests, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
 | `make layout` | draws the op-amp with its trim DAC into build/layout/ (KLayout's Python module, from `$PYTHON_EXE`) |
+| `make extract` | extracts the drawn op-amp with `signoff extract` and folds each device's parallel fingers into one instance (build/extracted/misfit_opamp.folded.spice), which every bench of the filter simulates |
 | `make crossings` | runs the short benches at twelve crossings of process, supply, temperature and passives outside CI and writes doc/crossings.md |
 | `make response` | runs the model bench and nine tones through the whole filter at tt, and writes doc/response.csv and doc/response.png |
 | `make datasheet RUN="..."` | writes the datasheet's characteristics table and offset plot from the last whole sign-off run in build/signoff |
@@ -101,11 +102,12 @@ The following table lists where each part lies.
 | ip/ | one SPICE file a block: misfit_opamp, misfit_trimdac, misfit_bias, misfit_tgate, misfit_tgate_vg, misfit_clkgen, misfit_readout, and the parents misfit_biquad and misfit |
 | ip/biquad_caps.py | types the capacitor arrays of misfit_biquad |
 | ip/cell_loads.py | types ip/cell_loads.txt, the drain-junction loads of the kit cells' outputs |
-| layout/ | klayout.db scripts that draw the op-amp with its trim DAC |
+| layout/ | the klayout.db script that draws the op-amp with its trim DAC, and its plot script |
+| misfit/fold.py | folds the extracted op-amp's parallel fingers by total width and finger count |
 | rtl/misfit_cal.sv | the start-up search |
-| benches/cal_logic/ | the logic's self-checking testbench and reset test in Icarus, and the command that runs them |
-| flow/ | the stock OpenROAD flow of misfit_cal (config.mk, constraint.sdc) and the command that runs it |
-| benches/ | ngspice decks, the d_cosim wrapper of the logic and the gm/Id deck with its plot script |
+| benches/cal_logic/ | the logic's self-checking testbench in Icarus, the reset test on the synthesised netlist with the kit's cell models, and the command that synthesises and runs them |
+| flow/ | the stock OpenROAD flow of misfit_cal (config.mk, constraint.sdc), the command that runs it, and figures.sh, which reads slack, routing and antenna counts from the flow's metrics |
+| benches/ | ngspice decks, integrators.inc (the integrator network of misfit_biquad that the op-amp benches load their op-amps with), the d_cosim wrapper of the logic and the gm/Id deck with its plot script |
 | misfit/measure.py | gain, offset and calibration figures from the decks' waveforms |
 | misfit/crossings.py | the configuration of the corner crossings and its record in doc/crossings.md |
 | misfit/model.py | the equation model of errors and noise, and its bench and response sweep |

@@ -291,3 +291,83 @@ Most points fall within a few nanoseconds of the clock edges, where the kit cell
 Seen in the CI run of commit c000447 on this machine: the spec check took 4760 s, and its last 950 s held only the two cal_powerup runs, which began at 3806 s.
 signoff starts the runs in the order of the rows, and offset_powerup was the last row of the configuration.
 offset_powerup is the first row of the design review's rows, so its runs begin once the locked rows' runs have all started. The spec check of commit 1a9739a took 4192 s.
+
+## 8. Redesign after the review of the drawn op-amp
+
+The figures of this section come from the design runs that each note names, `signoff sim signoff/misfit.toml BENCH --corner CORNER` with `--schematic` on the op-amp schematic with estimated wire loads (the extracted net capacitances of the first layout) unless a note says extracted, and from the scratch decks that a note names.
+
+**Schematic GBW 30 % above the extraction.**
+Seen at tt in opamp_loop: 69.5 MHz on the first op-amp's schematic with estimated wire loads against 52.9 MHz extracted.
+The schematic gave no nf, so ngspice binned the input pair and the mirrors on their whole width, while the extraction holds fingers of 5 um to 8 um.
+Every multi-finger device of the schematic carries the nf of its layout, and the same schematic then read 54.2 MHz.
+
+**Phase margin of 43 deg in azr after the input pair was widened.**
+Seen at tt in opamp_loop with a 120 uA tail and the pair at 67.5/1.5 um.
+The azr and isolation switches in series with 0.57 pF of gate put a pole near 100 MHz into the lightly loaded loops.
+The pair is 28.2/0.75 um in six fingers (21 um2 each), 68 deg there.
+
+**Phase margin of 54 deg with OA2's 2.2 pF hold load at fast_hot.**
+Seen at fast_hot, -40 C, in opamp_loop, configurations xoa2h and xaz2p2.
+The mirror load at L = 1.5 um put a pole near 105 MHz, and the second stage's gm was short for the load at a GBW near 100 MHz.
+The mirror is at L = 1.2 um, the second stage at 430 uA, and the nulling device has 30 fingers, 63.4 deg at worst over 8 mismatch samples (extracted).
+
+**Phase margin of 13 deg at fast_hot, 125 C.**
+Seen in opamp_loop with X6 widened at the same current.
+The replica Xr1 copies X6's current density, so g and Rz moved far off.
+X6 keeps the density that Xr1 copies.
+
+**Phase margin of 40 deg to 52 deg in one mismatch sample.**
+Seen at fast_hot, -40 C, sample 3, in xaz1p1, with the replica at the first cut's size.
+An 18 mV mismatch between the replica and X6 and Xz raised Rz by a third, since Xz runs at about 75 mV of overdrive, and the lightly loaded loop's gain then flattened above its crossover.
+Xr1 and Xr3 have twice the area at the same densities and the tail is 100 uA, 63.4 deg at worst (extracted, 8 samples).
+
+**Output offset of 5.4 mV after trim.**
+Seen at tt in cal with one right plate and one pair of transmission gates (NMOS 4/0.15 um beside PMOS 14/0.35 um) for each capacitor: injection 4.36 mV.
+Two identical switches on a plate cancel their charge only while that charge is small against the plate, because the channel charge of the second depends on the step that the first left. Scratch decks of the filter at rest (vin on vcm, sampled as the ADC samples) gave 3.9 mV at tt for that arrangement, 1.2 mV with PMOS-only switches of 14 um on separate plates, 0.03 mV with the same switches on shared plates, and 3.0 mV at fast_hot once a gate NMOS turned off after the PMOS on both sides.
+G and A share one right plate and C and F another, the switch is a 14 um PMOS with a minimum NMOS clamp driven only on the vg side: injection 0.05 mV at tt and 0.33 mV at fast_hot in cal (extracted).
+
+**Settling of 76.3 ns at slow_cold.**
+Seen at slow_cold, -40 C, in opamp_step, OA1 transfer, extracted, against the 70 ns of row settle_margin.
+The shared right plate charges 2.1 pF through one switch of up to 2.9 kOhm. One transmission gate for each capacitor gave 53 ns to 59 ns but injected 4.4 mV, and a 20 um PMOS on the shared plate injected 1.5 mV at fast_hot.
+Open, listed in signoff/pending. The settle row (80 ns) is met.
+
+**Trim DNL of 0.504 LSB under mismatch.**
+Seen at fast_hot, sample 6, in trim_range with 8 mismatch samples (row trim_dnl_mismatch), extracted, once R_T fell to 31 units for the larger input pair.
+The unit sinks at 2/4 um left the MSB step with too little matching margin for this draw of samples.
+The DAC's current sources are 2/6 um units, 0.38 LSB to 0.41 LSB at worst over 8 samples at each corner (design runs on the schematic).
+
+**Layout build stopped on an off-grid finger.**
+Seen in `make layout` on a first op-amp schematic with the input pair at 31 um in six fingers.
+5.1667 um is off the 5 nm grid.
+The pair is 28.2 um in six fingers, and the script refuses an off-grid finger by name.
+
+**Net a shorted to vss, and vss shields shorted inside the DAC.**
+Seen in LVS of the redrawn op-amp (signoff/opamp.toml).
+The DAC grew into the street of spines, and the left vss spine's tracks crossed it.
+The DAC's ports moved inside its width, and a second vss spine stands beside the input pair.
+
+**outr at 96 fF.**
+Seen in the first extraction of the redrawn op-amp, against 64 fF in the estimated wire loads that the design was tuned with.
+Long outr tracks crossed the DAC, and the cascode stubs were stretched by the DAC's height.
+The DAC moved left and the first stage stands beside the street: 69.9 fF, 58.7 fF of it to ground.
+
+**RTL reset test blind to a flop left out of the reset.**
+Seen with the RTL reset test on patched copies of rtl/misfit_cal.sv with done or the phase register left out of the reset: 0 unknown outputs.
+An X on rst_n takes the else branch, so every flop loads a known value before reset arrives.
+The reset test runs on the synthesised netlist with the kit's cell models and rst_n low from time zero: 23 and 7026 unknown outputs on the same copies (fault cal_done_reset_dropped).
+
+**Antenna count read twice.**
+Seen in 5_2_route.json of a cal_flow design run: the route step writes its antenna count in its repair loop and again at its final check.
+A reader that wants one line refuses it.
+flow/figures.sh takes the final check's count, and tests/test_flow.py holds the case.
+
+**Model settled 22 ns early.**
+Seen at tt in the model bench: 37.2 ns against the step record's 59.8 ns.
+The input network and the vcm kick come before the slew, and a single pole has no term for them.
+A lead-in delay is read from each step's 1 % crossing and may be negative when a slow tail follows a fast start (62.6 ns against 63.6 ns).
+
+**Model SNDR 0.6 dB above its own noise.**
+Seen at tt in the model bench: 59.98 dB against 59.34 dB from the model's noise alone.
+OA2's noise while it holds did not reach A, and OA1's virtual-ground noise was missing.
+Both are placed by charge conservation: 59.30 dB against 59.34 dB.
+

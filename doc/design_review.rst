@@ -490,7 +490,7 @@ plan. The findings and their fixes are given below.
        end-of-phase settling error held to 0.1 % of a 0.5 V step (row
        settle_error), and 47 single-line mutation cases, each run against
        the tests.
-     - The planted fault opamp_tail_width_model fails settle_error;
+     - The planted fault bias_output_halved_model fails settle_error;
        tests/test_model_mutations.py.
    * - RV8
      - The RTL reset test could not catch a flop left out of the reset,

@@ -371,3 +371,13 @@ Seen at tt in the model bench: 59.98 dB against 59.34 dB from the model's noise 
 OA2's noise while it holds did not reach A, and OA1's virtual-ground noise was missing.
 Both are placed by charge conservation: 59.30 dB against 59.34 dB.
 
+**Tail-width fault could not be built.**
+Seen in the CI run of commit 7129982: the faults opamp_tail_width and opamp_tail_width_model stopped in their build with "Xtail has nf = 5 and 20 drawn fingers", which signoff counts as no catch.
+The hand floorplan draws the tail as ten fingers on each side of Xbias, so a tail of other fingers is refused, and a tail of narrower fingers changes Xbias too.
+The circuit faults leave out one of the two mirror devices of OA1's bias output (bias_output_halved), which needs no layout: gbw reads 35.9 MHz and settle_error 0.216 % at slow_cold in design runs on a patched copy.
+
+**Extracted phase margin not measured at slow_cold, -40 C.**
+Seen in the CI run of commit 7129982, signoff/opamp.toml: two of nine opamp_loop runs ended with exit code -9, and the kernel log names ngspice runs of 3.1 GB killed for memory.
+Magic's netlist holds every finger as a transistor, and nine such runs at once filled the machine.
+signoff/opamp.toml simulates the folded netlist too, as signoff/misfit.toml does.
+

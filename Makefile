@@ -34,7 +34,7 @@ build/layout/misfit_opamp.gds: $(wildcard layout/*.py) ip/misfit_opamp.spice ip/
 extract: build/extracted/misfit_opamp.folded.spice
 
 build/extracted/misfit_opamp.folded.spice: build/layout/misfit_opamp.gds misfit/fold.py
-	signoff extract signoff/opamp.toml misfit_opamp
+	signoff extract -D folded= signoff/opamp.toml misfit_opamp
 	$(PYTHON) -m misfit.fold build/extracted/misfit_opamp.spice $@
 
 # ---- Tests and sign-off ----------------------------------------------------------

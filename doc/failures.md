@@ -381,3 +381,8 @@ Seen in the CI run of commit 7129982, signoff/opamp.toml: two of nine opamp_loop
 Magic's netlist holds every finger as a transistor, and nine such runs at once filled the machine.
 signoff/opamp.toml simulates the folded netlist too, as signoff/misfit.toml does.
 
+**CI stopped in make build.**
+Seen in the CI run of commit 26b5eb5: `signoff extract` refused to run because signoff/opamp.toml named the folded netlist that the same step writes.
+The extracted key of a configuration is read by every command on it, `signoff extract` too.
+The key takes its path from an entry of [vars], which `make extract` empties with `-D folded=`.
+

@@ -19,63 +19,7 @@ The circuit is hand-written SPICE on the kit's devices and standard cells, the c
 
 ## 1. Results
 
-The figures below come from the whole `signoff run` of each configuration that `.ci/run` made on a clean clone of commit 1a9739a on 2026-12-26 (signoff 1.6c). In signoff/misfit.toml the op-amps and their trim DACs are the extracted layout (capacitance only), and every other block is its schematic with junction areas and estimated wire loads. The tool's own table words every models row "on the schematic" even so. The model rows come from the equation model with its parameters from simulations of the extracted op-amp at the same corner, and the noise row is an estimate from .noise and kT/C. signoff/opamp.toml holds the drawn op-amp alone, extracted. Each row gives its worst figure and where it fell. The corners are tt, slow_cold (ss, 1.62 V, -40 C, passives high) and fast_hot (ff, 1.98 V, 125 C, passives low), and rows with samples take 8 fixed-seed mismatch samples at each. The datasheet, doc/datasheet.md, gives every row with its Min, Typ and Max from the same run.
-
-The verdicts were SIGNOFF PASS for opamp and SIGNOFF OPEN for misfit, whose missed rows all stand in signoff/pending.
-
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| opamp: phase_margin (drawn op-amp, -40 C to 125 C) | at least 55 deg | 56.0 deg | fast_hot at -40 C | met |
-| opamp: DRC, LVS, extraction | zero errors, match | passed | | met |
-| settle (op-amp, 0.1 % of a 0.5 V step, both transfers) | at most 80 ns | 105.5 ns | slow_cold | missed, pending |
-| settle_temps (-40 C, 27 C, 125 C) | at most 80 ns | 105.5 ns | slow_cold at -40 C | missed, pending |
-| follower_settle (hold configurations, reported) | no limit | 40.1 to 88.6 ns | | measured |
-| phase_margin (every phase) | at least 55 deg | 60.1 deg | fast_hot | met |
-| phase_margin_temps | at least 55 deg | 55.7 deg | fast_hot at -40 C | met |
-| phase_margin_mismatch (-40 C and 125 C) | at least 55 deg | 49.3 deg | fast_hot at 125 C, sample 7 | missed, pending |
-| gbw_typical | at least 55 MHz | 52.9 MHz | tt | missed, pending |
-| gbw (every corner) | at least 44 MHz | 44.4 MHz | slow_cold | met |
-| gbw_temps | at least 44 MHz | 42.3 MHz | slow_cold at 125 C | missed, pending |
-| open_loop_gain / open_loop_gain_temps | at least 70 dB | 72.1 dB | fast_hot at 125 C | met |
-| vds_margin (-40 C and 125 C) | at least 50 mV | 82.4 mV | slow_cold at -40 C | met |
-| opamp_supply | at most 350 uA | 341.2 uA | tt | met |
-| pole_ratio, nulling_ratio, replica_headroom (reported) | no limit | 1.82 to 3.86, 2.73 to 3.64, 0.44 to 175 mV | | measured |
-| trim_range | at least 15 mV | 16.9 mV | slow_cold | met |
-| trim_range_mismatch | at least 15 mV | 16.2 mV | slow_cold, sample 3 | met |
-| trim_lsb_low / trim_lsb_high | 1.07 to 1.3 mV | 1.124 / 1.209 mV | slow_cold / fast_hot | met |
-| trim_lsb_mismatch | 1.07 to 1.3 mV | 1.084 to 1.275 mV | slow_cold, sample 1 (low end) | met |
-| trim_dnl / trim_dnl_mismatch | at most 0.5 LSB | 0.135 / 0.433 LSB | fast_hot / slow_cold, sample 1 | met |
-| trim_monotonic / trim_monotonic_mismatch | at most 0 | 0 | every corner and sample | met |
-| gain_typical (100 kHz, 0.6 Vpp) | at most 0.3 dB | 0.00009 dB | tt | met |
-| gain (every corner) | at most 0.3 dB | 0.0073 dB | slow_cold | met |
-| power | at most 3 mW | 1.31 mW | tt | met |
-| offset_trimmed | at most 4 mV | 1.18 mV | tt, sample 3 | met |
-| cal_cycles | at most 256 | 212 | every sample | met |
-| offset_untrimmed (reported) | no limit | 0.01 to 5.88 mV | over the 24 samples | measured |
-| residual (OA1 after trim) | at most 0.85 mV | 0.63 mV | tt, sample 3 | met |
-| injection | at most 1 mV | 0.45 mV | fast_hot, sample 3 | met |
-| offset_powerup | at most 4 mV | 0.52 mV | slow_cold | met |
-| compare_errors (at +-0.2 mV) | at most 0 | 0 | every sample | met |
-| bias_startup / bias_startup_mismatch | at most 5 us | 2.08 / 2.12 us | slow_cold, 1 us ramp | met |
-| startup_current / startup_current_mismatch | at most 1 uA | 0.41 uA | fast_hot | met |
-| bias_sensitivity | at most 4 %/V | 1.45 %/V | slow_cold | met |
-| ron (switch, 0.5 V to 1.3 V) | at most 3 kOhm | 2.74 kOhm | slow_cold | met |
-| ron_vg (right-plate switch) | at most 3 kOhm | 2.58 kOhm | slow_cold | met |
-| nonoverlap / nonoverlap_fast_cold | at least 2 ns | 2.57 / 2.24 ns | fast_hot / fast_hot at -40 C | met |
-| phase_width | at least 88 ns | 88.9 ns | slow_cold | met |
-| phase_edge | at most 1 ns | 0.55 ns | slow_cold | met |
-| phase_delay | at least 1 ns | 1.49 ns | fast_hot | met |
-| smoke_code1 / smoke_code2 (logic in Icarus) | 23 / 7 | 23 / 7 | tt | met |
-| opamp_area (reported) | no limit | 14271 um2 | bounding box of misfit_opamp | measured |
-| model_gain (model against transistors at 100 kHz) | at most 0.1 dB | 0.0036 dB | tt | met |
-| noise (estimate from .noise and kT/C, stretch) | at most 150 uVrms | 302.6 uVrms | fast_hot | missed, pending |
-| sndr (model, 0.6 Vpp at 100.7 kHz, stretch) | at least 60 dB | 57.37 dB | fast_hot | missed, pending |
-| logic_bench (failed checks of the Icarus bench) | at most 0 | 0 | | met |
-| logic_reset (unknown outputs after reset) | at most 0 | 0 | | met |
-| logic_setup_slack / logic_hold_slack (OpenROAD, slow and fast, 5 % derate) | at least 0 ns | 4.40 / 0.118 ns | | met |
-| logic_route (routing violations) | at most 0 | 0 | | met |
-
-All four planted faults (bias_startup_gate, opamp_tail_width and cal_early_decision in misfit, opamp_dac_crossed in opamp) were caught in the same runs. The short benches were also run at twelve crossings of process, supply, temperature and passives outside CI, six of them with the resistor and the capacitor at opposite corners, with six rows missed there (doc/crossings.md, run on commit 683a69f, listed in signoff/pending). A whole `.ci/run` took 73 minutes (4368 s) on 8 cores, against the 30 minutes aimed at (doc/cpu_time.md).
+The figures of the current design are in the datasheet, section 5, from the whole sign-off run that its section 3 names, and its open rows in signoff/pending.
 
 ## 2. Use
 
